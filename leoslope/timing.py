@@ -1,0 +1,174 @@
+"""Edge timing of the conversion benches.
+
+Each bench writes one waveform file a run with wrdata (vector names on, one
+time scale). This module finds the discharge start and the comparator edge in
+each file and prints the bench's figures as "name = number".
+"""
+import math
+import os
+import sys
+
+IREF = 1e-6
+CINT = 50e-12
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_waveform(path):
+    """Columns of a wrdata file by vector name; any unparsed line is an error."""
+    if not os.path.exists(path):
+        raise WaveformError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: no data")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise WaveformError(f"{path}:{number}: not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    times = columns[names[0]]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise WaveformError(f"{path}: time runs backwards")
+    return columns
+
+
+def crossing(times, values, level, edge, after=None):
+    """Time at which values cross level in the given edge ('rise' or 'fall'), linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+    if len(times) != len(values) or len(times) < 2:
+        raise WaveformError("times and values must be equal and at least two long")
+    start = -math.inf if after is None else after
+    for index in range(1, len(times)):
+        if times[index] <= start:
+            continue
+        before, now = values[index - 1], values[index]
+        crossed = before < level <= now if edge == "rise" else before > level >= now
+        if crossed:
+            share = (level - before) / (now - before)
+            moment = times[index - 1] + share * (times[index] - times[index - 1])
+            if moment >= start:
+                return moment
+    raise WaveformError(f"no {edge} through {level} after {start}")
+
+
+def column(waveform, name):
+    for key in waveform:
+        if key.lower() == name.lower():
+            return waveform[key]
+    raise WaveformError(f"no vector {name}")
+
+
+def conversion_edges(path, vdd, vddd):
+    """Integration window and discharge time of one conversion, in seconds."""
+    waveform = read_waveform(path)
+    times = next(iter(waveform.values()))
+    steer = column(waveform, "v(xdut.intenh)")
+    sink = column(waveform, "v(xdut.dish)")
+    compare = column(waveform, "v(cmp)")
+    integrate_start = crossing(times, steer, vdd / 2, "rise")
+    integrate_stop = crossing(times, steer, vdd / 2, "fall", after=integrate_start)
+    discharge_start = crossing(times, sink, vdd / 2, "rise", after=integrate_stop)
+    edge = crossing(times, compare, vddd / 2, "fall", after=discharge_start)
+    return {
+        "window": integrate_stop - integrate_start,
+        "discharge": edge - discharge_start,
+        "start": integrate_start,
+        "stop": integrate_stop,
+    }
+
+
+def measured_current(signal, zero):
+    """Input current read from a signal conversion less a zero-input one, both as edge times."""
+    window = 0.5 * (signal["window"] + zero["window"])
+    return IREF * (signal["discharge"] - zero["discharge"]) / window
+
+
+def residue_current(path):
+    """Zero-input current into INT over the window, from its rise and the nominal capacitance."""
+    waveform = read_waveform(path)
+    times = next(iter(waveform.values()))
+    level = column(waveform, "v(xdut.int)")
+    edges = conversion_edges(path, environment_float("SIGNOFF_VDD"), environment_float("SIGNOFF_VDDD"))
+    rise = sample(times, level, edges["stop"]) - sample(times, level, edges["start"])
+    return CINT * rise / edges["window"]
+
+
+def sample(times, values, moment):
+    for index in range(1, len(times)):
+        if times[index] >= moment:
+            share = (moment - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise WaveformError(f"{moment} is past the end of the run")
+
+
+def environment_float(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise WaveformError(f"{name} is not set")
+    return float(value)
+
+
+def edges_of(folder, label):
+    return conversion_edges(os.path.join(folder, f"edges_{label}.txt"),
+                            environment_float("SIGNOFF_VDD"), environment_float("SIGNOFF_VDDD"))
+
+
+def conversion(folder):
+    zero = edges_of(folder, "0na")
+    figures = {}
+    for nanoamps in (10, 100, 750):
+        signal = edges_of(folder, f"{nanoamps}na")
+        error = 100 * (measured_current(signal, zero) / (nanoamps * 1e-9) - 1)
+        figures[f"gain_{nanoamps}na_signed_pct"] = error
+        figures[f"gain_error_{nanoamps}na_pct"] = abs(error)
+    figures["zero_discharge_us"] = zero["discharge"] * 1e6
+    return figures
+
+
+def gain_mismatch(folder):
+    zero = edges_of(folder, "0na")
+    signal = edges_of(folder, "10na")
+    return {"gain_10na_pct": 100 * measured_current(signal, zero) / 10e-9}
+
+
+def low_current(folder):
+    zero = edges_of(folder, "0na")
+    signal = edges_of(folder, "1na")
+    return {
+        "error_1na_na": (measured_current(signal, zero) - 1e-9) * 1e9,
+        "residue_na": residue_current(os.path.join(folder, "edges_0na.txt")) * 1e9,
+    }
+
+
+BENCHES = {"conversion": conversion, "gain_mismatch": gain_mismatch, "low_current": low_current}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m leoslope.timing {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except WaveformError as error:
+        print(f"timing: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,170 @@
+import math
+
+import pytest
+
+from leoslope import frontend, timing
+
+VDD = 3.3
+VDDD = 1.2
+
+
+def write_run(path, integrate_start, integrate_stop, discharge_start, edge, compare_edge="fall", step=1e-9):
+    """A conversion's control and comparator waveforms with edges at known times."""
+    end = edge + 2e-6
+    rows = []
+    count = int(end / step) + 1
+    for index in range(count):
+        moment = index * step
+        steer = VDD if integrate_start <= moment < integrate_stop else 0.0
+        sink = VDD if moment >= discharge_start else 0.0
+        # comparator falls as a 10 ns ramp centred on the edge
+        ramp = min(max((moment - edge) / 10e-9 + 0.5, 0.0), 1.0)
+        compare = VDDD * (1 - ramp) if compare_edge == "fall" else VDDD * ramp
+        level = 0.75 + 0.01 * moment * 1e6
+        rows.append(f"{moment:.12e} {steer} {sink} {compare:.9f} {level:.9f}")
+    path.write_text("time v(xdut.intenh) v(xdut.dish) v(cmp) v(xdut.int)\n" + "\n".join(rows) + "\n")
+
+
+@pytest.fixture
+def environment(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    return tmp_path
+
+
+def test_falling_ramp_crossing_is_exact():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [3.0, 2.0, 1.0, 0.0]
+    assert timing.crossing(times, values, 1.5, "fall") == pytest.approx(1.5, abs=1e-12)
+
+
+def test_rising_ramp_crossing_is_exact():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 2.0, 3.0]
+    assert timing.crossing(times, values, 2.25, "rise") == pytest.approx(2.25, abs=1e-12)
+
+
+def test_rising_ramp_has_no_falling_edge():
+    with pytest.raises(timing.WaveformError):
+        timing.crossing([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 1.0, "fall")
+
+
+def test_crossing_after_skips_earlier_edge():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [1.0, 0.0, 1.0, 0.0, 1.0]
+    assert timing.crossing(times, values, 0.5, "fall", after=1.5) == pytest.approx(2.5)
+
+
+def test_conversion_edges_read_known_times(environment):
+    path = environment / "edges_0na.txt"
+    write_run(path, 4e-6, 36e-6, 36.25e-6, 39.5e-6)
+    edges = timing.conversion_edges(path, VDD, VDDD)
+    assert edges["window"] == pytest.approx(32e-6, rel=1e-4)
+    assert edges["discharge"] == pytest.approx(3.25e-6, abs=2e-9)
+
+
+def test_swapped_comparator_edge_is_an_error(environment):
+    path = environment / "edges_0na.txt"
+    write_run(path, 4e-6, 36e-6, 36.25e-6, 39.5e-6, compare_edge="rise")
+    with pytest.raises(timing.WaveformError):
+        timing.conversion_edges(path, VDD, VDDD)
+
+
+def test_current_of_known_times():
+    zero = {"window": 32e-6, "discharge": 3.0e-6}
+    signal = {"window": 32e-6, "discharge": 3.32e-6}
+    assert timing.measured_current(signal, zero) == pytest.approx(10e-9, rel=1e-9)
+
+
+def test_current_catches_a_factor_of_two():
+    zero = {"window": 32e-6, "discharge": 3.0e-6}
+    signal = {"window": 16e-6, "discharge": 3.32e-6}
+    assert timing.measured_current(signal, zero) != pytest.approx(10e-9, rel=0.01)
+
+
+def test_current_sign_follows_the_edges():
+    zero = {"window": 32e-6, "discharge": 3.0e-6}
+    signal = {"window": 32e-6, "discharge": 1.4e-6}
+    assert timing.measured_current(signal, zero) == pytest.approx(-50e-9, rel=1e-9)
+    assert timing.measured_current(zero, signal) == pytest.approx(50e-9, rel=1e-9)
+
+
+def test_conversion_figures_from_files(environment):
+    write_run(environment / "edges_0na.txt", 4e-6, 36e-6, 36.25e-6, 39.0e-6)
+    write_run(environment / "edges_10na.txt", 4e-6, 36e-6, 36.25e-6, 39.0e-6 + 0.3168e-6)
+    write_run(environment / "edges_100na.txt", 4e-6, 36e-6, 36.25e-6, 39.0e-6 + 3.2e-6)
+    write_run(environment / "edges_750na.txt", 4e-6, 36e-6, 36.25e-6, 39.0e-6 + 24.24e-6)
+    figures = timing.conversion(str(environment))
+    assert figures["gain_10na_signed_pct"] == pytest.approx(-1.0, abs=0.02)
+    assert figures["gain_error_10na_pct"] == pytest.approx(1.0, abs=0.02)
+    assert figures["gain_error_100na_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["gain_750na_signed_pct"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_residue_from_known_rise(environment):
+    path = environment / "edges_0na.txt"
+    write_run(path, 4e-6, 36e-6, 36.25e-6, 39.5e-6)
+    # the synthetic integrator rises 10 mV/us, so 50 pF takes 500 nA
+    assert timing.residue_current(path) == pytest.approx(500e-9, rel=1e-3)
+
+
+def test_missing_waveform_fails(environment):
+    with pytest.raises(timing.WaveformError):
+        timing.conversion(str(environment))
+
+
+def test_garbled_waveform_fails(environment):
+    path = environment / "edges_0na.txt"
+    write_run(path, 4e-6, 36e-6, 36.25e-6, 39.5e-6)
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace(" ", " x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(timing.WaveformError):
+        timing.read_waveform(path)
+
+
+def test_truncated_waveform_line_fails(environment):
+    path = environment / "edges_0na.txt"
+    write_run(path, 4e-6, 36e-6, 36.25e-6, 39.5e-6)
+    lines = path.read_text().splitlines()
+    lines[700] = " ".join(lines[700].split()[:3])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(timing.WaveformError):
+        timing.read_waveform(path)
+
+
+def test_nan_in_waveform_fails(environment):
+    path = environment / "edges_0na.txt"
+    path.write_text("time v(cmp)\n0 1.2\n1e-9 nan\n2e-9 0\n")
+    with pytest.raises(timing.WaveformError):
+        timing.read_waveform(path)
+
+
+def test_main_fails_without_files(environment, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(environment))
+    assert timing.main(["conversion"]) == 1
+    assert timing.main(["nonsense"]) == 2
+
+
+@pytest.mark.parametrize("low, high, worst", [(155.0, 147.0, 147.0), (147.0, 155.0, 147.0),
+                                               (240.0, 205.0, 240.0), (205.0, 240.0, 240.0)])
+def test_bias_picks_the_value_further_from_target(low, high, worst):
+    figures = frontend.figures(low, high)
+    assert figures["electrode_bias_mv"] == worst
+    assert figures["bias_change_mv"] == pytest.approx(abs(high - low))
+
+
+def test_bias_log_without_figure_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("bias_1na_mv = 201.5\n")
+    with pytest.raises(ValueError):
+        frontend.read_biases(str(path))
+    with pytest.raises(ValueError):
+        frontend.read_biases(str(tmp_path / "absent.log"))
+
+
+def test_bias_log_garbled_number_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("bias_1na_mv = 201.5\nbias_750na_mv = 20x1\n")
+    with pytest.raises(ValueError):
+        frontend.read_biases(str(path))
