@@ -1,0 +1,44 @@
+# leoslope build and test entry points
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/leoslope.toml
+
+.PHONY: all gmid test pytest signoff pending conversion tolerance overrange-long clean
+
+all: cosim gmid
+
+include mk/logic.mk
+
+gmid: build/gmid/nmos_tt.csv
+
+build/gmid/nmos_tt.csv: tools/gmid.py
+	$(PYTHON) tools/gmid.py
+
+# one conversion at the typical corner
+conversion: cosim
+	$(SIGNOFF) sim $(CONFIG) function --corner typ
+
+test: all pytest signoff pending
+
+pytest: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# low_current at typical with every tolerance ten times tighter
+tolerance: cosim
+	$(SIGNOFF) sim signoff/tolerance.toml low_current --corner typ
+
+# long-setting conversion at 150 nA, which must set OVR
+overrange-long: cosim
+	$(SIGNOFF) sim $(CONFIG) range_long --corner typ
+
+clean:
+	rm -rf build

@@ -1,0 +1,86 @@
+frontend operating points at 0, 1 nA and 750 nA
+
+* supply and bias
+vdda vdda 0 {vdd}
+iref vdda iref_src 1u
+rref iref_src iref 1k
+xsink iref nc_int 0 vdda ncas vdda 0 leo_sink
+xbias iref nbias pbias ncas pcas vdda 0 leo_bias
+vnc nc_int 0 1.0
+
+* electrode
+vsol sol 0 0.8
+rre sol re 1k
+rwe we el 2k
+cdl el sol 100n
+isen el sol dc 0
+
+* input stage, loop closed as in the top level
+xfe we re ng ng ndi nbias pbias ncas pcas vdda 0 leo_frontend
+vmi nd ndi 0
+
+* mirror, copy steered to the dummy node
+xmir nd int dum 0 vdda nbias ncas pcas vdda 0 leo_mirror
+vint int 0 0.75
+vdum dum 0 0.75
+
+.control
+set num_threads=1
+set failed = 0
+
+* zero input
+alter isen dc=0
+op
+let bias = v(we) - v(re)
+let mi_current = i(vmi)
+let ota_input = v(xfe.nr) - v(xfe.ns)
+let leak = abs(v(we) - v(el)) / 2k
+print bias mi_current ota_input v(ng) v(nd) leak
+set bias_0 = "$&bias"
+set mi_0 = "$&mi_current"
+if leak gt 1p
+  set failed = 1
+end
+
+* 1 nA
+alter isen dc=1n
+op
+let bias = v(we) - v(re)
+let mi_current = i(vmi)
+let ota_input = v(xfe.nr) - v(xfe.ns)
+let leak = abs((v(we) - v(el)) / 2k - 1n)
+print bias mi_current ota_input v(ng) v(nd) leak
+set bias_1 = "$&bias"
+set mi_1 = "$&mi_current"
+if leak gt 1p
+  set failed = 1
+end
+
+* 750 nA
+alter isen dc=750n
+op
+let bias = v(we) - v(re)
+let mi_current = i(vmi)
+let ota_input = v(xfe.nr) - v(xfe.ns)
+let leak = abs((v(we) - v(el)) / 2k - 750n)
+print bias mi_current ota_input v(ng) v(nd) leak
+set bias_750 = "$&bias"
+set mi_750 = "$&mi_current"
+if leak gt 1p
+  set failed = 1
+end
+
+* figures
+* Only a true dc solution carries exactly the sensor current through the
+* 2 kohm. The leak test therefore also catches an operating point that fell
+* back to a transient one, or one that failed and left the previous plot.
+if $failed = 0
+  let mi_current_0na_na = 1e9 * $mi_0
+  let bias_1na_mv = 1e3 * $bias_1
+  let bias_750na_mv = 1e3 * $bias_750
+  print mi_current_0na_na bias_1na_mv bias_750na_mv
+else
+  echo "frontend_dc: an operating point is not a dc solution"
+end
+.endc
+.end

@@ -1,0 +1,65 @@
+* leo_frontend: diode-pair electrode bias and regulated common-gate input
+* ng is the ota output and mg the gate of mi. The top level joins them; they
+* stay separate ports so that the loop can be broken there with its loading.
+
+.subckt leo_frontend we re ng mg nd nbias pbias ncas pcas vdda vss
+
+* id source of d1, 2x2 pbias units with an l=1u cascode
+xs1a s1 pbias vdda vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs1b s1 pbias vdda vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs1c c1 pbias s1 vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs1d c1 pbias s1 vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc1 nr pcas c1 vdda sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* id source of d2, the same
+* d2's current flows into we and reaches the mirror, so the cascode is kept
+* on both sources to hold supply ripple out of it.
+xs2a s2 pbias vdda vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2b s2 pbias vdda vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2c c2 pbias s2 vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2d c2 pbias s2 vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc2 ns pcas c2 vdda sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* bias diodes
+* d1 narrow and long, gm/id near 8
+xd1 nr nr re vss sg13_hv_nmos w=0.85u l=8u as=0.289p ad=0.289p ps=2.38u pd=2.38u
+* d2 wide, gm/id near 27
+xd2 ns ns we vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* sink of 2 id on we, 2x4 nbias units
+* Its mismatch against the d2 source sets the zero-input residue, so every
+* unit copies the nbias diode and the composite has eight times its area.
+* ncas stays unused, because a cascode under we would take most of the
+* sink's 1 V of headroom.
+xk1 we nbias k vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk2 we nbias k vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk3 we nbias k vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk4 we nbias k vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk5 k nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk6 k nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk7 k nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk8 k nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ota tail, 3 nbias units
+xt1 tail nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xt2 tail nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xt3 tail nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* input pair, gm/id near 21
+xm1 od nr tail vss sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm2 ng ns tail vss sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* mirror load, gm/id near 7
+xl1 od od vdda vdda sg13_hv_pmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xl2 ng od vdda vdda sg13_hv_pmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* common-gate input, weak inversion up to 950 nA
+xmi nd mg we vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* wiring
+cwe we vss 50f
+cwr re vss 30f
+cwg ng vss 10f
+cwm mg vss 10f
+cwd nd vss 30f
+.ends leo_frontend

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it
+and were given only the requirements and the plan. Each found fault came with a
+failing case, and the plan was fixed before the first circuit. A second reading
+of the fixed plan added cases 10 to 12. No limit was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - D2's standing current enters WE while MI can only source into it, so MI
+       would carry Is − Id. Below 200 nA it cuts off, the OTA rails and WE runs
+       up near 2.2 V.
+     - serious
+     - a 2·Id sink on WE ratioed with the Id sources, so MI carries Is + Id down
+       to Is = −Id
+     - frontend_dc prints ``mi_current_0na_na``, MI's current at zero input
+   * - 2
+     - The function benches keep the stored zero, so zero and signal share one
+       transient. WE follows a current step with a time constant near 250 us,
+       and a 750 nA conversion started at once reads about 60 nA.
+     - serious
+     - Is is stepped while the sequencer idles with CLK held for 2 ms
+     - function_short and function_long rows, and ``we_error_start_na`` from the
+       function benches (WE current error at the start of the signal conversion)
+   * - 3
+     - A 512-clock time-out needs INT 2.56 V above VTH, past the mirror's
+       ceiling, so large inputs read near 170 nA with OVR low. A negative input
+       leaves CMP low at discharge start and could be stored as a zero.
+     - serious
+     - time-outs of 160 (short) and 280 (long) clocks, UDR when CMP is low at
+       discharge start, a flagged count is never stored as zero
+     - range bench: 1.2 uA short sets OVR, −50 nA short reads near −50 nA, −150 nA
+       short sets UDR (rows ``overrange_short``, ``negative_50na``,
+       ``underrange_short``); ``make overrange-long`` at 150 nA long; sequencer
+       tests in tests/test_sequencer.py
+   * - 4
+     - One stored zero served both settings, so a zero from the other setting
+       shifted RESULT by several nA, and after reset RESULT held the whole count
+       with no flag.
+     - serious
+     - one zero register per setting, LONG latched at START, ZVALID output
+     - tests/test_sequencer.py: zero per setting, LONG changed between ZERO and a
+       conversion, reset clearing ZVALID
+   * - 5
+     - A conductance g on INT costs g·Tint/(2C). An uncascoded cancel sink
+       (4.9 nS) costs 2.5% at 512 us.
+     - serious
+     - all devices on INT together at most 0.2 nS, cascoded cancel sink
+     - integrator_leak bench, row ``int_conductance`` (0.2 nS)
+   * - 6
+     - A cancel sink 3% high leaves a zero-input residue one sigma from
+       negative. PMOS-only steering cannot pass a negative current, so 1 nA would
+       read as zero.
+     - serious
+     - cancel sink of 0.9·Id (20 nA residue), transmission-gate steering
+     - error_1na row, and low_current prints ``residue_na`` held positive by row
+       ``zero_residue``
+   * - 7
+     - Make-before-break at the end of integration would join INT to DUM. At
+       10 nA INT is 6.4 mV above DUM, so each nanosecond of overlap costs 0.1%.
+     - minor
+     - make-before-break into INT, break-before-make out of it, gap at most 10 ns
+     - steering bench, rows ``steer_overlap`` and ``steer_gap``
+   * - 8
+     - The front end's noise, about 130 nV/√Hz at WE, gives near 0.9 nA rms
+       against the 0.2 nA stretch goal, and buying it with current passes 65 uW.
+     - minor (stretch)
+     - none within the power limit; the stretch row prints unmet with its
+       estimate
+     - noise row of the model (not built yet)
+   * - 9
+     - Default ngspice tolerances let INT move 0.75 mV between iterations, more
+       than the 0.64 mV that 1 nA leaves in the short setting.
+     - serious for error_1na
+     - reltol 3e-5, and the 1 nA figure must hold with tolerances ten times
+       tighter
+     - ``make tolerance`` reruns low_current at typical with tolerances ten times
+       tighter

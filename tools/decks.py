@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+"""Write the whole-channel benches, which share one test fixture.
+
+python3 tools/decks.py     rewrites benches/{conversion,gain_mismatch,low_current,power,
+                           function,function_long,range}.sp
+"""
+import os
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PERIOD = 250e-9
+RESET_CLOCKS = 16
+SHORT = 128
+LONG = 2048
+# a conversion request is taken on the third clock edge after reset
+START_EDGE = 2
+FIRST_EDGE = 125e-9
+HOLD = 2e-3
+LSB = {False: 1e-6 * PERIOD / (SHORT * PERIOD) * 1e9, True: 1e-6 * PERIOD / (LONG * PERIOD) * 1e9}
+
+FIXTURE = """\
+* supplies
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+
+* references through their source impedances
+iref vdda irefp 1u
+rirefp vdda irefp 10g
+cirefp irefp 0 2p
+rirefs irefp iref 100
+vvth vths 0 0.70
+rvth vths vth 1k
+vvrst vrsts 0 0.75
+rvrst vrsts vrst 1k
+
+* electrode: sensor current and double layer behind 2 kohm, solution held at 0.8 V
+vsol sol 0 0.8
+rre sol re 1k
+vwe we wei 0
+rel wei el 2k
+cel el sol 100n
+isens el sol {sensor}
+
+xdut we re iref vth vrst rst inten dis cmp vdda vddd 0 leoslope_analog
+
+* d_cosim holds its outputs low until the first clock, which leaves the reset
+* switch open and int floating; the operating point starts int at its reset level
+.ic v(xdut.int)=0.75
+
+* sequencer in d_cosim, outputs through a cell's drive
+.model sequencer d_cosim simulation="$ROOT/build/cosim/leoslope_cosim.so" delay=100p
+.model to_logic adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} input_load=1f t_rise=100p t_fall=100p
+aseq_in [cmp zero long start rst_n clk] [dcmp dzero dlong dstart drst_n dclk] to_logic
+aseq [dcmp dzero dlong dstart drst_n dclk]
++ [dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 dzvalid dudr dovr dbusy ddone ddis_en dint_en drst]
++ sequencer
+aseq_out [dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 dzvalid dudr dovr dbusy ddone ddis_en dint_en drst]
++ [r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 zvalid udr ovr busy done dis_q inten_q rst_q]
++ to_analog
+rrst rst_q rst 2k
+rinten inten_q inten 2k
+rdis dis_q dis 2k
+
+* microcontroller side, 4 MHz with 1 ns edges
+{clock}
+vrst_n rst_n 0 pwl(0 0 300n 0 301n {{vddd}})
+vlong long 0 {long}
+{zero}
+{start}
+"""
+
+READ_RESULT = """\
+let last = length(time) - 1
+let result = 0
+let weight = 1
+foreach bit r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11
+  let trace = $bit
+  let result = result + weight * (trace[last] gt 0.6)
+  let weight = 2 * weight
+end
+if result ge 2048
+  let result = result - 4096
+end
+let ovr_flag = ovr[last] gt 0.6
+let udr_flag = udr[last] gt 0.6
+let zvalid_flag = zvalid[last] gt 0.6
+let done_flag = done[last] gt 0.6
+"""
+
+
+def edge(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def clock_source(windows):
+    """Pulse trains in series, one a window of (first edge, clocks); CLK rests low between them."""
+    lines = []
+    for number, (first, clocks) in enumerate(windows):
+        top = "clk" if number == 0 else f"clk{number}"
+        bottom = "0" if number == len(windows) - 1 else f"clk{number + 1}"
+        delay = edge(first) - 0.5e-9
+        lines.append(f"vclk{number} {top} {bottom} pulse(0 {{vddd}} {delay:.6g} 1n 1n 124n 250n {clocks})")
+    return "\n".join(lines)
+
+
+def pulse_at(name, node, edges):
+    """A level that is high around each listed clock edge, for one clock."""
+    points = ["0 0"]
+    for index in edges:
+        rise = edge(index) - 100e-9
+        fall = edge(index) + 100e-9
+        points.append(f"{rise:.9g} 0 {rise + 1e-9:.9g} {{vddd}} {fall:.9g} {{vddd}} {fall + 1e-9:.9g} 0")
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def conversion_clocks(long):
+    integrate = LONG if long else SHORT
+    timeout = 280 if long else 160
+    # request, reset, integrate, discharge to the time-out, done and margin
+    return 1 + RESET_CLOCKS + integrate + timeout + 4
+
+
+def fixture(sensor, long=False, zero_edges=(), start_edges=(START_EDGE,), clock_windows=None):
+    if clock_windows is None:
+        clock_windows = [(0, START_EDGE + conversion_clocks(long))]
+    zero = pulse_at("vzero", "zero", zero_edges) if zero_edges else "vzero zero 0 0"
+    return FIXTURE.format(
+        sensor=sensor,
+        clock=clock_source(clock_windows),
+        long="{vddd}" if long else "0",
+        zero=zero,
+        start=pulse_at("vstart", "start", start_edges),
+    )
+
+
+def header(title):
+    return f"{title}\n* written by tools/decks.py\n\n"
+
+
+def edge_timed(title, currents, labels):
+    """One conversion a current, each from its own operating point, waveforms for leoslope.timing."""
+    text = header(title) + ".param sensor=0\n" + fixture("{sensor}")
+    text += "\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
+    text += "save v(xdut.intenh) v(xdut.dish) v(cmp) v(xdut.int)\n"
+    for current, label in zip(currents, labels):
+        stop = edge(START_EDGE + 1 + RESET_CLOCKS + SHORT) + current / 1e-6 * SHORT * PERIOD + 8e-6
+        text += f"alterparam sensor={current:g}\nreset\n"
+        text += f"tran 2n {stop:.6g} 0 10n\n"
+        text += f"wrdata edges_{label}.txt v(xdut.intenh) v(xdut.dish) v(cmp) v(xdut.int)\n"
+        text += "destroy all\n"
+    text += ".endc\n.end\n"
+    return text
+
+
+def function(title, current, figure, long=False):
+    """Zero conversion, the step in Is with CLK held, then the signal through the sequencer's count."""
+    clocks = conversion_clocks(long)
+    zero_end = edge(START_EDGE + clocks)
+    step = zero_end + 1e-6
+    resume = int((step + HOLD - FIRST_EDGE) / PERIOD) + 1
+    windows = [(0, START_EDGE + clocks), (resume, START_EDGE + clocks)]
+    sensor = f"pwl(0 0 {step:.6g} 0 {step + 1e-6:.6g} {current:g})"
+    text = header(title) + fixture(sensor, long, zero_edges=(START_EDGE,),
+                                   start_edges=(START_EDGE, resume + START_EDGE), clock_windows=windows)
+    integrate_start = edge(resume + START_EDGE + 1 + RESET_CLOCKS)
+    stop = edge(resume + START_EDGE + clocks)
+    text += "\n.control\nset num_threads=1\n"
+    text += "save all\n" if False else "save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ovr udr zvalid done i(vwe)\n"
+    text += f"tran 5n {stop:.6g} 0 250n\n"
+    text += READ_RESULT
+    text += f"meas tran we_current find i(vwe) at={integrate_start:.6g}\n"
+    text += f"let we_error = (we_current - {current:g}) * 1e9\n"
+    text += f"let reading = result * {LSB[long]:.10g}\n"
+    text += "if done_flag eq 1 and zvalid_flag eq 1\n"
+    text += f'  echo "{figure} = $&reading"\n'
+    text += "else\n  echo \"no valid result\"\nend\n"
+    text += 'echo "result_counts = $&result"\necho "ovr = $&ovr_flag"\necho "udr = $&udr_flag"\n'
+    text += 'echo "we_error_start_na = $&we_error"\n'
+    text += ".endc\n.end\n"
+    return text
+
+
+def power(title):
+    text = header(title) + fixture("100n")
+    start = edge(START_EDGE)
+    stop = edge(START_EDGE + conversion_clocks(False))
+    text += "\n.control\nset num_threads=1\nsave i(vdda) done\n"
+    text += f"tran 5n {stop:.6g} 0 250n\n"
+    text += f"meas tran supply avg i(vdda) from={start:.6g} to={stop:.6g}\n"
+    text += "* vdda's current is negative; less the sensor current and its copy\n"
+    text += "let uw = (-supply - 2 * 100n) * {vdd} * 1e6\n".replace("{vdd}", "v(vdda)[0]")
+    text += 'echo "power_uw = $&uw"\n'
+    text += ".endc\n.end\n"
+    return text
+
+
+def range_bench(title):
+    """Conversions outside the range: over, under, and negative with a stored zero."""
+    text = header(title) + ".param sensor=0\n"
+    clocks = conversion_clocks(False)
+    zero_end = edge(START_EDGE + clocks)
+    step = zero_end + 1e-6
+    resume = int((step + HOLD - FIRST_EDGE) / PERIOD) + 1
+    windows = [(0, START_EDGE + clocks), (resume, START_EDGE + clocks)]
+    sensor = f"pwl(0 0 {step:.6g} 0 {step + 1e-6:.6g} {{sensor}})"
+    text += fixture(sensor, zero_edges=(START_EDGE,), start_edges=(START_EDGE, resume + START_EDGE),
+                    clock_windows=windows)
+    stop = edge(resume + START_EDGE + clocks)
+    text += "\n.control\nset num_threads=1\n"
+    text += "save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ovr udr zvalid done\n"
+    runs = [("1.2u", "ovr_1200na", "ovr_flag"), ("-150n", "udr_m150na", "udr_flag"),
+            ("-50n", "result_m50na_na", "reading")]
+    for current, figure, vector in runs:
+        text += f"alterparam sensor={current}\nreset\n"
+        text += f"tran 5n {stop:.6g} 0 250n\n"
+        text += READ_RESULT
+        text += f"let reading = result * {LSB[False]:.10g}\n"
+        text += "if done_flag eq 1\n"
+        text += f'  echo "{figure} = ${vector}"\n'.replace("$" + vector, "$&" + vector)
+        text += "else\n  echo \"no conversion finished\"\nend\n"
+        text += "destroy all\n"
+    text += ".endc\n.end\n"
+    return text
+
+
+def main():
+    decks = {
+        "conversion": edge_timed("leoslope conversion at zero, 10, 100 and 750 nA, edge-timed",
+                                 [0, 10e-9, 100e-9, 750e-9], ["0na", "10na", "100na", "750na"]),
+        "gain_mismatch": edge_timed("leoslope gain at 10 nA, one mismatch sample",
+                                    [0, 10e-9], ["0na", "10na"]),
+        "low_current": edge_timed("leoslope 1 nA against zero, edge-timed",
+                                  [0, 1e-9], ["0na", "1na"]),
+        "power": power("leoslope analog supply over one conversion at 100 nA"),
+        "function": function("leoslope function, short setting, 750 nA", 750e-9, "result_750na_na"),
+        "function_long": function("leoslope function, long setting, 100 nA", 100e-9, "result_100na_na",
+                                  long=True),
+        "range": range_bench("leoslope conversions out of range, short setting"),
+    }
+    for name, text in decks.items():
+        with open(os.path.join(ROOT, "benches", f"{name}.sp"), "w") as handle:
+            handle.write(text)
+
+
+if __name__ == "__main__":
+    main()
