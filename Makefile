@@ -34,11 +34,11 @@ pending:
 
 # low_current at typical with every tolerance ten times tighter
 tolerance: cosim
-	$(SIGNOFF) sim signoff/tolerance.toml low_current --corner typ
+	$(SIGNOFF) sim runs/tolerance.toml low_current --corner typ --out build/runs/tolerance
 
 # long-setting conversion at 150 nA, which must set OVR
 overrange-long: cosim
-	$(SIGNOFF) sim $(CONFIG) range_long --corner typ
+	$(SIGNOFF) sim runs/records.toml overrange_long --corner typ --out build/runs/overrange_long
 
 clean:
 	rm -rf build

@@ -53,7 +53,7 @@ vstart start 0 pwl(0 0 5.25e-07 0 5.26e-07 {vddd} 7.25e-07 {vddd} 7.26e-07 0)
 
 .control
 set num_threads=1
-save i(vdda) done
+save i(vdda) v(vdda) done
 tran 5n 7.7875e-05 0 250n
 meas tran supply avg i(vdda) from=6.25e-07 to=7.7875e-05
 * vdda's current is negative; less the sensor current and its copy

@@ -20,7 +20,11 @@ xpd3 pd2 pbias pd3 vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16
 xpd4 pd3 pbias vdda vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * nmos line, gm/id near 9, four in series as one w=1u l=8u device
-xp1 nbias pbias vdda vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* its feed is a copy of the pbias composite, because its error moves every nmos consumer
+xp1a p1a pbias vdda vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xp1b p1b pbias p1a vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xp1c p1c pbias p1b vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xp1d nbias pbias p1c vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xnd1 nbias nbias nd1 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 xnd2 nd1 nbias nd2 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 xnd3 nd2 nbias nd3 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u

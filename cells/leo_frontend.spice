@@ -11,13 +11,13 @@ xs1c c1 pbias s1 vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs1d c1 pbias s1 vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc1 nr pcas c1 vdda sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* id source of d2, the same
+* id source of d2, a copy of the pbias diode's composite
 * d2's current flows into we and reaches the mirror, so the cascode is kept
 * on both sources to hold supply ripple out of it.
-xs2a s2 pbias vdda vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2b s2 pbias vdda vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2c c2 pbias s2 vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2d c2 pbias s2 vdda sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2a s2a pbias vdda vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xs2b s2b pbias s2a vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xs2c s2c pbias s2b vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xs2d c2 pbias s2c vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xc2 ns pcas c2 vdda sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * bias diodes
@@ -26,19 +26,17 @@ xd1 nr nr re vss sg13_hv_nmos w=0.85u l=8u as=0.289p ad=0.289p ps=2.38u pd=2.38u
 * d2 wide, gm/id near 27
 xd2 ns ns we vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* sink of 2 id on we, 2x4 nbias units
-* Its mismatch against the d2 source sets the zero-input residue, so every
-* unit copies the nbias diode and the composite has eight times its area.
-* ncas stays unused, because a cascode under we would take most of the
-* sink's 1 V of headroom.
-xk1 we nbias k vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk2 we nbias k vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk3 we nbias k vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk4 we nbias k vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk5 k nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk6 k nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk7 k nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk8 k nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* sink of 2 id on we, two copies of the nbias diode's composite
+* Its mismatch against the d2 source sets the zero-input residue, which the
+* long setting counts 16 times over, so each string has the diode's 115 um2.
+xk1 we nbias k1 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+xk2 k1 nbias k2 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+xk3 k2 nbias k3 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+xk4 k3 nbias vss vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+xk5 we nbias k5 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+xk6 k5 nbias k6 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+xk7 k6 nbias k7 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+xk8 k7 nbias vss vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 
 * ota tail, 3 nbias units
 xt1 tail nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -9,7 +9,12 @@ import os
 import sys
 
 IREF = 1e-6
-CINT = 50e-12
+PERIOD = 250e-9
+SHORT_CLOCKS = 128
+LONG_CLOCKS = 2048
+# synchroniser and the registered end of discharge
+LATENCY_CLOCKS = 3
+DISCHARGE_SETTLE = 0.5e-6
 
 
 class WaveformError(ValueError):
@@ -79,7 +84,8 @@ def conversion_edges(path, vdd, vddd):
     compare = column(waveform, "v(cmp)")
     integrate_start = crossing(times, steer, vdd / 2, "rise")
     integrate_stop = crossing(times, steer, vdd / 2, "fall", after=integrate_start)
-    discharge_start = crossing(times, sink, vdd / 2, "rise", after=integrate_stop)
+    # the sink and the steering switch change on the same clock edge
+    discharge_start = crossing(times, sink, vdd / 2, "rise", after=integrate_start)
     edge = crossing(times, compare, vddd / 2, "fall", after=discharge_start)
     return {
         "window": integrate_stop - integrate_start,
@@ -96,13 +102,31 @@ def measured_current(signal, zero):
 
 
 def residue_current(path):
-    """Zero-input current into INT over the window, from its rise and the nominal capacitance."""
+    """Zero-input current into INT, as IREF times the ratio of its integrate and discharge slopes.
+
+    The discharge slope is IREF over the capacitance, so the ratio needs no capacitance.
+    """
     waveform = read_waveform(path)
     times = next(iter(waveform.values()))
     level = column(waveform, "v(xdut.int)")
     edges = conversion_edges(path, environment_float("SIGNOFF_VDD"), environment_float("SIGNOFF_VDDD"))
     rise = sample(times, level, edges["stop"]) - sample(times, level, edges["start"])
-    return CINT * rise / edges["window"]
+    # skip the sink's switch-on, end at the comparator edge
+    first = edges["stop"] + DISCHARGE_SETTLE
+    last = edges["stop"] + edges["discharge"]
+    if last - first < DISCHARGE_SETTLE:
+        raise WaveformError(f"{path}: discharge too short to take its slope")
+    fall = sample(times, level, first) - sample(times, level, last)
+    if fall <= 0:
+        raise WaveformError(f"{path}: INT does not fall during discharge")
+    return IREF * (rise / edges["window"]) / (fall / (last - first))
+
+
+def long_count(zero, residue, current=100e-9):
+    """Count of a long-setting conversion at current, from a short zero conversion and its residue."""
+    extra = residue * (LONG_CLOCKS - SHORT_CLOCKS) * PERIOD / IREF
+    signal = current * LONG_CLOCKS * PERIOD / IREF
+    return math.floor((zero["discharge"] + extra + signal) / PERIOD) + LATENCY_CLOCKS
 
 
 def sample(times, values, moment):
@@ -140,7 +164,12 @@ def conversion(folder):
 def gain_mismatch(folder):
     zero = edges_of(folder, "0na")
     signal = edges_of(folder, "10na")
-    return {"gain_10na_pct": 100 * measured_current(signal, zero) / 10e-9}
+    residue = residue_current(os.path.join(folder, "edges_0na.txt"))
+    return {
+        "gain_10na_pct": 100 * measured_current(signal, zero) / 10e-9,
+        "residue_na": residue * 1e9,
+        "long_count_100na": long_count(zero, residue),
+    }
 
 
 def low_current(folder):

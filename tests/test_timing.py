@@ -20,7 +20,10 @@ def write_run(path, integrate_start, integrate_stop, discharge_start, edge, comp
         # comparator falls as a 10 ns ramp centred on the edge
         ramp = min(max((moment - edge) / 10e-9 + 0.5, 0.0), 1.0)
         compare = VDDD * (1 - ramp) if compare_edge == "fall" else VDDD * ramp
-        level = 0.75 + 0.01 * moment * 1e6
+        # integrator: 10 mV/us up over the window, 20 mV/us down from the discharge start
+        up = min(max(moment, integrate_start), integrate_stop) - integrate_start
+        down = max(moment - discharge_start, 0.0)
+        level = 0.75 + 0.01e6 * up - 0.02e6 * down
         rows.append(f"{moment:.12e} {steer} {sink} {compare:.9f} {level:.9f}")
     path.write_text("time v(xdut.intenh) v(xdut.dish) v(cmp) v(xdut.int)\n" + "\n".join(rows) + "\n")
 
@@ -101,11 +104,26 @@ def test_conversion_figures_from_files(environment):
     assert figures["gain_750na_signed_pct"] == pytest.approx(1.0, abs=0.01)
 
 
-def test_residue_from_known_rise(environment):
+def test_residue_from_known_slopes(environment):
     path = environment / "edges_0na.txt"
     write_run(path, 4e-6, 36e-6, 36.25e-6, 39.5e-6)
-    # the synthetic integrator rises 10 mV/us, so 50 pF takes 500 nA
-    assert timing.residue_current(path) == pytest.approx(500e-9, rel=1e-3)
+    # 10 mV/us up against IREF's 20 mV/us down is half of IREF
+    assert timing.residue_current(path) == pytest.approx(500e-9, rel=2e-3)
+
+
+def test_residue_needs_a_falling_discharge(environment):
+    path = environment / "edges_0na.txt"
+    write_run(path, 4e-6, 36e-6, 36.25e-6, 36.5e-6)
+    with pytest.raises(timing.WaveformError):
+        timing.residue_current(path)
+
+
+def test_long_count_of_known_times():
+    zero = {"discharge": 3.4e-6}
+    # 3.4 us + 20 nA over 1920 clocks (9.6 us) + 100 nA over 2048 clocks (51.2 us) is 256 clocks
+    assert timing.long_count(zero, 20e-9) == 256 + 3
+    # twice the residue adds 38.4 clocks
+    assert timing.long_count(zero, 40e-9) == 295 + 3
 
 
 def test_missing_waveform_fails(environment):

@@ -2,7 +2,7 @@
 """Write the whole-channel benches, which share one test fixture.
 
 python3 tools/decks.py     rewrites benches/{conversion,gain_mismatch,low_current,power,
-                           function,function_long,range}.sp
+                           function,function_long,range,overrange_long}.sp
 """
 import os
 
@@ -184,7 +184,7 @@ def power(title):
     text = header(title) + fixture("100n")
     start = edge(START_EDGE)
     stop = edge(START_EDGE + conversion_clocks(False))
-    text += "\n.control\nset num_threads=1\nsave i(vdda) done\n"
+    text += "\n.control\nset num_threads=1\nsave i(vdda) v(vdda) done\n"
     text += f"tran 5n {stop:.6g} 0 250n\n"
     text += f"meas tran supply avg i(vdda) from={start:.6g} to={stop:.6g}\n"
     text += "* vdda's current is negative; less the sensor current and its copy\n"
@@ -223,6 +223,23 @@ def range_bench(title):
     return text
 
 
+def overrange_long(title):
+    """One long-setting conversion at 150 nA, which must end at the time-out with OVR set."""
+    text = header(title) + fixture("150n", long=True)
+    stop = edge(START_EDGE + conversion_clocks(True))
+    text += "\n.control\nset num_threads=1\n"
+    text += "save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ovr udr zvalid done v(xdut.int)\n"
+    text += f"tran 5n {stop:.6g} 0 250n\n"
+    text += READ_RESULT
+    text += "meas tran int_peak max v(xdut.int)\n"
+    text += "if done_flag eq 1\n"
+    text += '  echo "ovr_150na_long = $&ovr_flag"\n'
+    text += "else\n  echo \"no conversion finished\"\nend\n"
+    text += 'echo "result_counts = $&result"\necho "int_peak_v = $&int_peak"\n'
+    text += ".endc\n.end\n"
+    return text
+
+
 def main():
     decks = {
         "conversion": edge_timed("leoslope conversion at zero, 10, 100 and 750 nA, edge-timed",
@@ -237,6 +254,7 @@ def main():
                                   long=True),
         "range": range_bench("leoslope conversions out of range, short setting"),
     }
+    decks["overrange_long"] = overrange_long("leoslope long setting at 150 nA, over range")
     for name, text in decks.items():
         with open(os.path.join(ROOT, "benches", f"{name}.sp"), "w") as handle:
             handle.write(text)

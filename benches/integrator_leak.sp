@@ -1,0 +1,42 @@
+leoslope conductance on int during integration
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iref vdda iref_src 1u
+rref iref_src iref 1k
+xbias iref nbias pbias ncas pcas vdda 0 leo_bias
+
+* every block that touches int, in the integrate state
+xsink iref int dish disbh ncas vdda 0 leo_sink
+xmir nd int dum intenh intenbh nbias ncas pcas vdda 0 leo_mirror
+xint int dum vrst rsth rstbh pbias vdda 0 leo_integrator
+xcmp int vth cmp nbias pbias vdda vddd 0 leo_comparator
+xfe we re ng ng nd nbias pbias ncas pcas vdda 0 leo_frontend
+vdish dish 0 0
+vdisbh disbh 0 {vdd}
+vintenh intenh 0 {vdd}
+vintenbh intenbh 0 0
+vrsth rsth 0 0
+vrstbh rstbh 0 {vdd}
+vvth vth 0 0.70
+vvrst vrst 0 0.75
+
+* electrode at 100 nA
+vsol sol 0 0.8
+rre sol re 1k
+rwe we el 2k
+cdl el sol 100n
+isen el sol dc 100n
+
+* int forced over the ramp's range
+vforce int 0 dc 0.8
+
+.control
+set num_threads=1
+dc vforce 0.8 2.0 1.2
+let drawn = i(vforce)
+let g = abs(drawn[1] - drawn[0]) / 1.2
+let g_int_ns = g * 1e9
+let taken_ua = drawn[0] * 1e6
+print g_int_ns taken_ua
+.endc
+.end
