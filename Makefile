@@ -4,9 +4,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/leoslope.toml
 
-.PHONY: all gmid test pytest signoff pending conversion tolerance overrange-long clean
+.PHONY: all setup gmid test pytest signoff pending conversion tolerance overrange-long clean
 
-all: cosim gmid
+all: setup cosim gmid
+
+setup:
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
 
 include mk/logic.mk
 
@@ -16,7 +19,7 @@ build/gmid/nmos_tt.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py
 
 # one conversion at the typical corner
-conversion: cosim
+conversion: setup cosim
 	$(SIGNOFF) sim $(CONFIG) function --corner typ
 
 test: all pytest signoff pending

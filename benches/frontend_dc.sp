@@ -24,46 +24,37 @@ xmir nd int dum 0 vdda nbias ncas pcas vdda 0 leo_mirror
 vint int 0 0.75
 vdum dum 0 0.75
 
+* start near the working point, because a cold operating point at the slow
+* corner does not always converge
+.nodeset v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
 .control
 set num_threads=1
 set failed = 0
 
-* zero input
-alter isen dc=0
-op
-let bias = v(we) - v(re)
-let mi_current = i(vmi)
-let ota_input = v(xfe.nr) - v(xfe.ns)
-let leak = abs(v(we) - v(el)) / 2k
-print bias mi_current ota_input v(ng) v(nd) leak
-set bias_0 = "$&bias"
-set mi_0 = "$&mi_current"
-if leak gt 1p
-  set failed = 1
-end
-
-* 1 nA
-alter isen dc=1n
-op
-let bias = v(we) - v(re)
-let mi_current = i(vmi)
-let ota_input = v(xfe.nr) - v(xfe.ns)
-let leak = abs((v(we) - v(el)) / 2k - 1n)
-print bias mi_current ota_input v(ng) v(nd) leak
+* each sweep starts from the zero-input point and walks to its current, because
+* a cold operating point at 1 nA does not always converge at the slow corner
+dc isen 0 1n 0.25n
+let last = length(v(we)) - 1
+let bias = v(we)[last] - v(re)[last]
+let mi_current = i(vmi)[last]
+let leak = abs((v(we)[last] - v(el)[last]) / 2k - 1n)
+let bias_zero = v(we)[0] - v(re)[0]
+let mi_zero = i(vmi)[0]
+let leak_zero = abs(v(we)[0] - v(el)[0]) / 2k
+print bias_zero mi_zero leak_zero bias mi_current leak
+set mi_0 = "$&mi_zero"
 set bias_1 = "$&bias"
 set mi_1 = "$&mi_current"
-if leak gt 1p
+if leak gt 1p or leak_zero gt 1p
   set failed = 1
 end
 
-* 750 nA
-alter isen dc=750n
-op
-let bias = v(we) - v(re)
-let mi_current = i(vmi)
-let ota_input = v(xfe.nr) - v(xfe.ns)
-let leak = abs((v(we) - v(el)) / 2k - 750n)
-print bias mi_current ota_input v(ng) v(nd) leak
+dc isen 0 750n 50n
+let last = length(v(we)) - 1
+let bias = v(we)[last] - v(re)[last]
+let mi_current = i(vmi)[last]
+let leak = abs((v(we)[last] - v(el)[last]) / 2k - 750n)
+print bias mi_current v(ng)[last] v(nd)[last] leak
 set bias_750 = "$&bias"
 set mi_750 = "$&mi_current"
 if leak gt 1p

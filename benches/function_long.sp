@@ -21,7 +21,7 @@ rre sol re 1k
 vwe we wei 0
 rel wei el 2k
 cel el sol 100n
-isens el sol pwl(0 0 0.000588875 0 0.000589875 1e-07)
+isens el sol pwl(0 0 0.000593875 0 0.000594875 1e-07)
 
 xdut we re iref vth vrst rst inten dis cmp vdda vddd 0 leoslope_analog
 
@@ -45,17 +45,17 @@ rinten inten_q inten 2k
 rdis dis_q dis 2k
 
 * microcontroller side, 4 MHz with 1 ns edges
-vclk0 clk clk1 pulse(0 {vddd} 1.245e-07 1n 1n 124n 250n 2351)
-vclk1 clk1 0 pulse(0 {vddd} 0.00258912 1n 1n 124n 250n 2351)
+vclk0 clk clk1 pulse(0 {vddd} 1.245e-07 1n 1n 124n 250n 2371)
+vclk1 clk1 0 pulse(0 {vddd} 0.00259412 1n 1n 124n 250n 2371)
 vrst_n rst_n 0 pwl(0 0 300n 0 301n {vddd})
 vlong long 0 {vddd}
 vzero zero 0 pwl(0 0 5.25e-07 0 5.26e-07 {vddd} 7.25e-07 {vddd} 7.26e-07 0)
-vstart start 0 pwl(0 0 5.25e-07 0 5.26e-07 {vddd} 7.25e-07 {vddd} 7.26e-07 0 0.002589525 0 0.002589526 {vddd} 0.002589725 {vddd} 0.002589726 0)
+vstart start 0 pwl(0 0 5.25e-07 0 5.26e-07 {vddd} 7.25e-07 {vddd} 7.26e-07 0 0.002594525 0 0.002594526 {vddd} 0.002594725 {vddd} 0.002594726 0)
 
 .control
 set num_threads=1
 save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ovr udr zvalid done i(vwe)
-tran 5n 0.00317688 0 250n
+tran 5n 0.00318688 0 250n
 let last = length(time) - 1
 let result = 0
 let weight = 1
@@ -71,7 +71,7 @@ let ovr_flag = ovr[last] gt 0.6
 let udr_flag = udr[last] gt 0.6
 let zvalid_flag = zvalid[last] gt 0.6
 let done_flag = done[last] gt 0.6
-meas tran we_current find i(vwe) at=0.00259387
+meas tran we_current find i(vwe) at=0.00259888
 let we_error = (we_current - 1e-07) * 1e9
 let reading = result * 0.48828125
 if done_flag eq 1 and zvalid_flag eq 1

@@ -45,7 +45,7 @@ rinten inten_q inten 2k
 rdis dis_q dis 2k
 
 * microcontroller side, 4 MHz with 1 ns edges
-vclk0 clk 0 pulse(0 {vddd} 1.245e-07 1n 1n 124n 250n 2351)
+vclk0 clk 0 pulse(0 {vddd} 1.245e-07 1n 1n 124n 250n 2371)
 vrst_n rst_n 0 pwl(0 0 300n 0 301n {vddd})
 vlong long 0 {vddd}
 vzero zero 0 0
@@ -54,7 +54,7 @@ vstart start 0 pwl(0 0 5.25e-07 0 5.26e-07 {vddd} 7.25e-07 {vddd} 7.26e-07 0)
 .control
 set num_threads=1
 save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ovr udr zvalid done v(xdut.int)
-tran 5n 0.000587875 0 250n
+tran 5n 0.000592875 0 250n
 let last = length(time) - 1
 let result = 0
 let weight = 1

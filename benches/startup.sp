@@ -12,9 +12,8 @@ vnc nc_int 0 1.0
 vsol sol 0 0.8
 rre sol re 1k
 rwe we el 2k
-cdl el sol 100n
+cdl el sol 100n ic=0
 isen el sol dc 100n
-.ic v(el)=0.8
 
 xfe we re ng ng nd nbias pbias ncas pcas vdda 0 leo_frontend
 
@@ -27,9 +26,10 @@ vdum dum 0 0.75
 set num_threads=1
 save we re el ng nd
 
-* Nothing switches after the ramp, so the step is bounded by tmax alone and
+* Power-up starts from zero on every node (uic). Nothing switches after the
+* ramp, so the step is bounded by tmax alone and
 * the 25 ms run stays near 1600 points.
-tran 10u 25m 0 20u
+tran 10u 25m 0 20u uic
 let bias = v(we) - v(re)
 let final = -1
 let late = 1

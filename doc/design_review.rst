@@ -36,8 +36,9 @@ of the fixed plan added cases 10 to 12. No limit was eased for any of them.
        ceiling, so large inputs read near 170 nA with OVR low. A negative input
        leaves CMP low at discharge start and could be stored as a zero.
      - serious
-     - time-outs of 160 (short) and 280 (long) clocks, UDR when CMP is low at
-       discharge start, a flagged count is never stored as zero
+     - time-outs of 160 (short) and 280 (long) clocks, the long one later
+       raised to 300 (case 10), UDR when CMP is low at discharge start, a flagged
+       count is never stored as zero
      - range bench: 1.2 uA short sets OVR, −50 nA short reads near −50 nA, −150 nA
        short sets UDR (rows ``overrange_short``, ``negative_50na``,
        ``underrange_short``); ``make overrange-long`` at 150 nA long; sequencer
@@ -85,3 +86,35 @@ of the fixed plan added cases 10 to 12. No limit was eased for any of them.
        tighter
      - ``make tolerance`` reruns low_current at typical with tolerances ten times
        tighter
+   * - 10
+     - In the long setting at 100 nA the plan's count of 266 leaves 14 clocks
+       (6.8 nA) below a 280-clock time-out, while the zero-input residue is a
+       small difference of large currents with several nA of mismatch. Some good
+       parts would flag OVR inside the specified range, and zero subtraction cannot
+       help a count that was cut off.
+     - serious
+     - long time-out raised to 300 clocks. The mirror's output reaches 2.95 V at
+       the slow corner (3.0 V, 0 C) with 400 nA in the long setting, so an
+       over-range input still needs about 400 clocks to discharge at 45 pF and
+       always reaches the time-out. The sinks that set the residue copy the bias
+       diodes' composites exactly.
+     - row ``long_timeout_margin``: the long count at 100 nA, predicted from each
+       of 30 seeds' zero conversion and residue, three sigma below 300;
+       ``make overrange-long``
+   * - 11
+     - The electrode-bias rows are required on the extracted core, but the only
+       configuration is of kind models and judges the schematic. A drawn D2 that
+       loses fingers, or routing that shifts the bias, would pass.
+     - serious
+     - a configuration of kind analog for the drawn core, with electrode_bias and
+       bias_change at every corner on the extracted netlist, DRC and LVS
+     - not built yet: the core is not drawn, and ``core_extracted`` stands in
+       signoff/pending
+   * - 12
+     - The bias was judged at 1 nA only. A corner with 155 mV at 1 nA and an 8 mV
+       change reaches 147 mV at 750 nA, outside 200 ± 50 mV, while both rows pass.
+     - serious
+     - frontend_dc reports as ``electrode_bias_mv`` whichever of the 1 nA and
+       750 nA values lies further from 200 mV
+     - frontend_dc row electrode_bias; the pick is tested in both orders in
+       tests/test_timing.py

@@ -23,7 +23,7 @@ module leoslope_seq (
     localparam int SHORT_INTEGRATE = 128;
     localparam int LONG_INTEGRATE = 2048;
     localparam int SHORT_TIMEOUT = 160;
-    localparam int LONG_TIMEOUT = 280;
+    localparam int LONG_TIMEOUT = 300;
 
     localparam int TIMER_BITS = $clog2(LONG_INTEGRATE + 1);
     localparam int COUNT_BITS = $clog2(LONG_TIMEOUT + 1);

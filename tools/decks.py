@@ -115,7 +115,7 @@ def pulse_at(name, node, edges):
 
 def conversion_clocks(long):
     integrate = LONG if long else SHORT
-    timeout = 280 if long else 160
+    timeout = 300 if long else 160
     # request, reset, integrate, discharge to the time-out, done and margin
     return 1 + RESET_CLOCKS + integrate + timeout + 4
 

@@ -5,7 +5,7 @@ module seq_tb;
     localparam real PERIOD = 250.0;
     localparam int LATENCY = 3;
     localparam int SHORT_TIMEOUT = 160;
-    localparam int LONG_TIMEOUT = 280;
+    localparam int LONG_TIMEOUT = 300;
     localparam int WATCHDOG_CLOCKS = 4000;
 
     // comparator models besides a fall after N clocks
