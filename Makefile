@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/leoslope.toml
 
-.PHONY: all setup gmid test pytest signoff pending conversion tolerance overrange-long clean
+.PHONY: all setup gmid test pytest signoff pending conversion tolerance overrange-long ceiling clean
 
 all: setup cosim gmid
 
@@ -45,3 +45,7 @@ overrange-long: cosim
 
 clean:
 	rm -rf build
+
+# long-setting conversion at 400 nA at the slow corner, INT at the mirror's ceiling
+ceiling: cosim
+	$(SIGNOFF) sim runs/records.toml ceiling_long --corner slow --out build/runs/ceiling_long

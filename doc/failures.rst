@@ -25,6 +25,15 @@ Bias diodes too small to share
    not scale exactly as W/L, so the NMOS composite was narrowed to 3.6 um to give
    200 nA per unit again.
 
+Comparator kicking the shared bias line
+   The comparator's tail and second-stage load first hung on the shared pbias
+   line. When the comparator switched, the 3 V swing of its stages coupled into
+   that line and moved the front end's Id sources, so MI's copy jumped and INT
+   rose by about 7 mV in 1.5 us. With a negative input, INT then hovered at VTH
+   in a relaxation loop and a -150 nA conversion at the slow corner missed UDR.
+   The comparator now has a local PMOS diode fed from nbias, and the shared line
+   stays quiet (range bench at every corner).
+
 Electrode bias off centre
    D1 at w=0.8 um gave 207 mV at typical. It was widened to 0.85 um, which
    centres the bias at 201 mV.
@@ -39,6 +48,18 @@ Operating point with the integrator floating
    solution, with the electrode's 100 nF discharged. The input stage then slewed
    at the mirror's 3.5 uA limit for milliseconds, and the first function run read
    OVR at 750 nA. The channel benches now start INT at its reset level with .ic.
+
+Electrode charged by the start-up bench itself
+   With uic, the start-up bench's .ic on the electrode node set the double layer
+   to 0.8 V instead of 0 V, because the solution node starts at zero. WE started
+   at 1.6 V and the bias took hundreds of milliseconds to come down. The double
+   layer now carries ic=0, and power-up runs from zero on every other node.
+
+Cold operating point at the slow corner
+   At the slow corner the operating point of frontend_dc at zero input (later at
+   1 nA) did not converge, and gmin and source stepping failed. The bench now
+   sets node estimates near the working point and walks each current up from
+   zero input in a DC sweep.
 
 Operating point that falls back to a transient one
    ngspice replaces a failed operating point by a transient one without an error.

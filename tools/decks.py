@@ -2,7 +2,7 @@
 """Write the whole-channel benches, which share one test fixture.
 
 python3 tools/decks.py     rewrites benches/{conversion,gain_mismatch,low_current,power,
-                           function,function_long,range,overrange_long}.sp
+                           function,function_long,range,overrange_long,ceiling_long}.sp
 """
 import os
 
@@ -223,9 +223,9 @@ def range_bench(title):
     return text
 
 
-def overrange_long(title):
-    """One long-setting conversion at 150 nA, which must end at the time-out with OVR set."""
-    text = header(title) + fixture("150n", long=True)
+def overrange_long(title, current="150n", figure="ovr_150na_long"):
+    """One long-setting conversion past the range, which must end at the time-out with OVR set."""
+    text = header(title) + fixture(current, long=True)
     stop = edge(START_EDGE + conversion_clocks(True))
     text += "\n.control\nset num_threads=1\n"
     text += "save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ovr udr zvalid done v(xdut.int)\n"
@@ -233,7 +233,7 @@ def overrange_long(title):
     text += READ_RESULT
     text += "meas tran int_peak max v(xdut.int)\n"
     text += "if done_flag eq 1\n"
-    text += '  echo "ovr_150na_long = $&ovr_flag"\n'
+    text += f'  echo "{figure} = $&ovr_flag"\n'
     text += "else\n  echo \"no conversion finished\"\nend\n"
     text += 'echo "result_counts = $&result"\necho "int_peak_v = $&int_peak"\n'
     text += ".endc\n.end\n"
@@ -255,6 +255,8 @@ def main():
         "range": range_bench("leoslope conversions out of range, short setting"),
     }
     decks["overrange_long"] = overrange_long("leoslope long setting at 150 nA, over range")
+    decks["ceiling_long"] = overrange_long("leoslope long setting at 400 nA, integrator at the mirror's ceiling",
+                                           "400n", "ovr_400na_long")
     for name, text in decks.items():
         with open(os.path.join(ROOT, "benches", f"{name}.sp"), "w") as handle:
             handle.write(text)
