@@ -152,20 +152,28 @@ def edge_timed(title, currents, labels):
     return text
 
 
-def function(title, current, figure, long=False):
-    """Zero conversion, the step in Is with CLK held, then the signal through the sequencer's count."""
+def zero_then_signal(level, long=False):
+    """Fixture for a stored zero, Is stepped to level with CLK held, then a second conversion.
+
+    Returns the fixture, the clock at which CLK resumes, and the end of the run.
+    """
     clocks = conversion_clocks(long)
-    zero_end = edge(START_EDGE + clocks)
-    step = zero_end + 1e-6
+    step = edge(START_EDGE + clocks) + 1e-6
     resume = int((step + HOLD - FIRST_EDGE) / PERIOD) + 1
     windows = [(0, START_EDGE + clocks), (resume, START_EDGE + clocks)]
-    sensor = f"pwl(0 0 {step:.6g} 0 {step + 1e-6:.6g} {current:g})"
-    text = header(title) + fixture(sensor, long, zero_edges=(START_EDGE,),
-                                   start_edges=(START_EDGE, resume + START_EDGE), clock_windows=windows)
+    sensor = f"pwl(0 0 {step:.6g} 0 {step + 1e-6:.6g} {level})"
+    text = fixture(sensor, long, zero_edges=(START_EDGE,), start_edges=(START_EDGE, resume + START_EDGE),
+                   clock_windows=windows)
+    return text, resume, edge(resume + START_EDGE + clocks)
+
+
+def function(title, current, figure, long=False):
+    """Zero conversion, the step in Is with CLK held, then the signal through the sequencer's count."""
+    channel, resume, stop = zero_then_signal(f"{current:g}", long)
+    text = header(title) + channel
     integrate_start = edge(resume + START_EDGE + 1 + RESET_CLOCKS)
-    stop = edge(resume + START_EDGE + clocks)
     text += "\n.control\nset num_threads=1\n"
-    text += "save all\n" if False else "save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ovr udr zvalid done i(vwe)\n"
+    text += "save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ovr udr zvalid done i(vwe)\n"
     text += f"tran 5n {stop:.6g} 0 250n\n"
     text += READ_RESULT
     text += f"meas tran we_current find i(vwe) at={integrate_start:.6g}\n"
@@ -188,7 +196,7 @@ def power(title):
     text += f"tran 5n {stop:.6g} 0 250n\n"
     text += f"meas tran supply avg i(vdda) from={start:.6g} to={stop:.6g}\n"
     text += "* vdda's current is negative; less the sensor current and its copy\n"
-    text += "let uw = (-supply - 2 * 100n) * {vdd} * 1e6\n".replace("{vdd}", "v(vdda)[0]")
+    text += "let uw = (-supply - 2 * 100n) * v(vdda)[0] * 1e6\n"
     text += 'echo "power_uw = $&uw"\n'
     text += ".endc\n.end\n"
     return text
@@ -196,16 +204,8 @@ def power(title):
 
 def range_bench(title):
     """Conversions outside the range: over, under, and negative with a stored zero."""
-    text = header(title) + ".param sensor=0\n"
-    clocks = conversion_clocks(False)
-    zero_end = edge(START_EDGE + clocks)
-    step = zero_end + 1e-6
-    resume = int((step + HOLD - FIRST_EDGE) / PERIOD) + 1
-    windows = [(0, START_EDGE + clocks), (resume, START_EDGE + clocks)]
-    sensor = f"pwl(0 0 {step:.6g} 0 {step + 1e-6:.6g} {{sensor}})"
-    text += fixture(sensor, zero_edges=(START_EDGE,), start_edges=(START_EDGE, resume + START_EDGE),
-                    clock_windows=windows)
-    stop = edge(resume + START_EDGE + clocks)
+    channel, _, stop = zero_then_signal("{sensor}")
+    text = header(title) + ".param sensor=0\n" + channel
     text += "\n.control\nset num_threads=1\n"
     text += "save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ovr udr zvalid done\n"
     runs = [("1.2u", "ovr_1200na", "ovr_flag"), ("-150n", "udr_m150na", "udr_flag"),
