@@ -20,8 +20,12 @@ mismatch seeds as the row error_1na.
    * - ``make tolerance``
      - −0.0059 to +0.0083 nA
      - 12.8 to 23.2 nA (sigma 2.97 nA)
-   * - CI's ``signoff run``, default tolerances
-     - TOLERANCE_CI
+   * - CI's ``signoff run``, default tolerances, the same seeds at typical
+     - −0.0059 to +0.0084 nA
+     - 12.8 to 23.2 nA
+
+No seed's error at 1 nA moved by more than 0.0004 nA when the tolerances were
+tightened ten times.
 
 Long-setting over-range
 -----------------------
@@ -32,9 +36,19 @@ count 300), and INT peaked at 2.51 V.
 
 ``make ceiling`` converts 400 nA in the long setting at the slow corner (3.0 V,
 0 C, cap_cmim 10% low), which drives INT into the mirror's ceiling.
-CEILING_RESULT
+INT peaked at 2.95 V and the conversion ended at the 300-clock time-out with OVR
+set. Discharging 2.95 V down to VTH at 1 uA on 45 pF takes about 400 clocks, so
+an over-range input always reaches the time-out.
 
 Simulation time
 ---------------
 
-SIM_TIME
+One short-setting conversion at 100 nA (the power bench, one thread, operating
+point included) took 35 s of wall time at typical, measured with
+``time signoff sim signoff/leoslope.toml power --corner typ``. The edge-timed
+benches step at most 10 ns. ``time signoff sim signoff/leoslope.toml conversion
+--corner typ`` took 130 s for its four conversions (zero, 10, 100 and 750 nA),
+about 32 s a conversion, within the 40 s that the CI budget assumes.
+
+The whole ``.ci/run`` on a clean clone took 15 min 21 s of wall time on 8 cores
+(97 min of CPU), of which ``signoff run`` took 14 min 51 s.

@@ -36,7 +36,43 @@ Every figure below comes from the schematic (transistor netlist with junction
 areas and estimated wire loads, no layout) and names the `signoff` run that made
 it. No figure comes from an extracted layout or from the model yet.
 
-RESULTS_TABLE
+All figures are from one `signoff run signoff/leoslope.toml` in a clean clone
+(`.ci/run`), at the typical, slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C)
+corners, with fixed mismatch seeds where a row has samples. The worst value is
+given with where it occurred.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| electrode bias, WE less RE, further of 1 nA and 750 nA | 150 to 250 mV | 212.1 mV (196.7 to 212.1) | fast |
+| bias change, 1 nA to 750 nA | at most 10 mV | 0.10 mV | fast |
+| loop phase margin at 1 nA | at least 45 deg | 100.5 deg | slow |
+| loop phase margin at 750 nA | at least 45 deg | 93.8 deg | fast |
+| start-up, bias within 1 mV | at most 20 ms | 7.7 ms | slow |
+| gain error at 10 nA | at most 1% | 0.36% | slow |
+| gain error at 100 nA | at most 1% | 0.32% | slow |
+| gain error at 750 nA | at most 1% | 0.063% | slow |
+| gain sigma at 10 nA, 30 seeds | at most 1.5% | 0.47% | typ |
+| error at 1 nA, 10 seeds a corner | ±0.5 nA | +0.011 nA (−0.011 to +0.011) | slow |
+| power at 3.3 V | at most 65 uW | 19.1 uW | typ |
+| function, 750 nA short setting | 734 to 766 nA | 750 nA (96 counts) | every corner |
+| function, 100 nA long setting | 98 to 102 nA | 100.1 nA (205 counts) | typ |
+
+Rows of the project's own, from the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| steering overlap into INT | at least 0 ns | 1.40 ns | fast |
+| steering gap out of INT | 0 to 10 ns | 3.84 ns (3.84 to 4.09) | typ |
+| conductance on INT while integrating | at most 0.2 nS | 0.043 nS | fast |
+| zero-input residue, 10 seeds a corner | at least 0 nA | 12.6 nA (12.6 to 23.2) | slow |
+| OVR at 1.2 uA, short | set | set | every corner |
+| UDR at −150 nA, short | set | set | every corner |
+| RESULT at −50 nA, short | −66 to −34 nA | −46.9 nA (−6 counts) | every corner |
+| WE current error at the signal conversion's start | ±5 nA | 3.0 nA | fast |
+| long count at 100 nA, mean + 3 sigma of 30 seeds | at most 299 | 278.1 | typ |
+
+The model rows (model_agreement, inl and the stretch noise row), the logic rows
+and the flow rows are not built yet.
 
 The rows that are not met yet, and the parts not built yet, are listed in
 `signoff/pending` with their reasons.
