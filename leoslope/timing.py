@@ -77,7 +77,10 @@ def column(waveform, name):
 
 def conversion_edges(path, vdd, vddd):
     """Integration window and discharge time of one conversion, in seconds."""
-    waveform = read_waveform(path)
+    return waveform_edges(read_waveform(path), vdd, vddd)
+
+
+def waveform_edges(waveform, vdd, vddd):
     times = next(iter(waveform.values()))
     steer = column(waveform, "v(xdut.intenh)")
     sink = column(waveform, "v(xdut.dish)")
@@ -109,7 +112,7 @@ def residue_current(path):
     waveform = read_waveform(path)
     times = next(iter(waveform.values()))
     level = column(waveform, "v(xdut.int)")
-    edges = conversion_edges(path, environment_float("SIGNOFF_VDD"), environment_float("SIGNOFF_VDDD"))
+    edges = waveform_edges(waveform, environment_float("SIGNOFF_VDD"), environment_float("SIGNOFF_VDDD"))
     rise = sample(times, level, edges["stop"]) - sample(times, level, edges["start"])
     # skip the sink's switch-on, end at the comparator edge
     first = edges["stop"] + DISCHARGE_SETTLE
