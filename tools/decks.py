@@ -15,7 +15,8 @@ LONG = 2048
 START_EDGE = 2
 FIRST_EDGE = 125e-9
 HOLD = 2e-3
-LSB = {False: 1e-6 * PERIOD / (SHORT * PERIOD) * 1e9, True: 1e-6 * PERIOD / (LONG * PERIOD) * 1e9}
+# one count in nA: 1 uA over the integrate clocks
+LSB = {False: 1e3 / SHORT, True: 1e3 / LONG}
 
 FIXTURE = """\
 * supplies
@@ -216,7 +217,7 @@ def range_bench(title):
         text += READ_RESULT
         text += f"let reading = result * {LSB[False]:.10g}\n"
         text += "if done_flag eq 1\n"
-        text += f'  echo "{figure} = ${vector}"\n'.replace("$" + vector, "$&" + vector)
+        text += f'  echo "{figure} = $&{vector}"\n'
         text += "else\n  echo \"no conversion finished\"\nend\n"
         text += "destroy all\n"
     text += ".endc\n.end\n"
@@ -253,10 +254,10 @@ def main():
         "function_long": function("leoslope function, long setting, 100 nA", 100e-9, "result_100na_na",
                                   long=True),
         "range": range_bench("leoslope conversions out of range, short setting"),
+        "overrange_long": overrange_long("leoslope long setting at 150 nA, over range"),
+        "ceiling_long": overrange_long("leoslope long setting at 400 nA, integrator at the mirror's ceiling",
+                                       "400n", "ovr_400na_long"),
     }
-    decks["overrange_long"] = overrange_long("leoslope long setting at 150 nA, over range")
-    decks["ceiling_long"] = overrange_long("leoslope long setting at 400 nA, integrator at the mirror's ceiling",
-                                           "400n", "ovr_400na_long")
     for name, text in decks.items():
         with open(os.path.join(ROOT, "benches", f"{name}.sp"), "w") as handle:
             handle.write(text)
