@@ -6,9 +6,9 @@ rref iref_src iref 1k
 xbias iref nbias pbias ncas pcas vdda 0 leo_bias
 
 * every block that touches int, in the integrate state
-xsink iref int dish disbh ncas vdda 0 leo_sink
+xsink iref int dum dish disbh ncas vdda 0 leo_sink
 xmir nd int dum intenh intenbh nbias ncas pcas vdda 0 leo_mirror
-xint int dum vrst rsth rstbh pbias vdda 0 leo_integrator
+xint int dum dum vrst rsth rstbh pbias vdda 0 leo_integrator
 xcmp int vth cmp nbias pbias vdda vddd 0 leo_comparator
 xfe we re ng ng nd nbias pbias ncas pcas vdda 0 leo_frontend
 vdish dish 0 0
@@ -27,14 +27,14 @@ rwe we el 2k
 cdl el sol 100n
 isen el sol dc 100n
 
-* int forced over the ramp's range
+* int forced over the ramp's range, up to the long setting's peak at ss, 3.0 V with the cap 10% low
 vforce int 0 dc 0.8
 
 .control
 set num_threads=1
-dc vforce 0.8 2.0 1.2
+dc vforce 0.8 2.3 1.5
 let drawn = i(vforce)
-let g = abs(drawn[1] - drawn[0]) / 1.2
+let g = abs(drawn[1] - drawn[0]) / 1.5
 let g_int_ns = g * 1e9
 let taken_ua = drawn[0] * 1e6
 print g_int_ns taken_ua

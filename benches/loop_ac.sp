@@ -4,7 +4,7 @@ input loop gain broken between ng and mg
 vdda vdda 0 {vdd}
 iref vdda iref_src 1u
 rref iref_src iref 1k
-xsink iref nc_int 0 vdda ncas vdda 0 leo_sink
+xsink iref nc_int nc_int 0 vdda ncas vdda 0 leo_sink
 xbias iref nbias pbias ncas pcas vdda 0 leo_bias
 vnc nc_int 0 1.0
 
@@ -25,6 +25,9 @@ xmir nd int dum 0 vdda nbias ncas pcas vdda 0 leo_mirror
 vint int 0 0.75
 vdum dum 0 0.75
 
+* start near the working point, as frontend_dc does, because a cold operating
+* point at tt and 0 C does not converge
+.nodeset v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
 .control
 set num_threads=1
 set failed = 0

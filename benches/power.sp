@@ -53,11 +53,17 @@ vstart start 0 pwl(0 0 5.25e-07 0 5.26e-07 {vddd} 7.25e-07 {vddd} 7.26e-07 0)
 
 .control
 set num_threads=1
-save i(vdda) v(vdda) done
+save i(vdda) v(vdda) i(vddd) v(vddd) done
 tran 5n 7.7875e-05 0 250n
 meas tran supply avg i(vdda) from=6.25e-07 to=7.7875e-05
-* vdda's current is negative; less the sensor current and its copy
-let uw = (-supply - 2 * 100n) * v(vdda)[0] * 1e6
+meas tran logic_supply avg i(vddd) from=6.25e-07 to=7.7875e-05
+* supply currents are negative; vdda less the sensor current and its copy
+let analog_uw = (-supply - 2 * 100n) * v(vdda)[0] * 1e6
+* vddd feeds the level shifters' inputs and the comparator's level-down stage
+let vddd_uw = -logic_supply * v(vddd)[0] * 1e6
+let uw = analog_uw + vddd_uw
 echo "power_uw = $&uw"
+echo "analog_uw = $&analog_uw"
+echo "vddd_uw = $&vddd_uw"
 .endc
 .end

@@ -4,7 +4,7 @@ supply ramp with the electrode discharged
 vdda vdda 0 pwl(0 0 10u {vdd})
 iref vdda iref_src pwl(0 0 10u 1u)
 rref iref_src iref 1k
-xsink iref nc_int 0 vdda ncas vdda 0 leo_sink
+xsink iref nc_int nc_int 0 vdda ncas vdda 0 leo_sink
 xbias iref nbias pbias ncas pcas vdda 0 leo_bias
 vnc nc_int 0 1.0
 

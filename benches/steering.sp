@@ -3,7 +3,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdda iref_src 1u
 rref iref_src iref 1k
-xsink iref nc_int 0 vdda ncas vdda 0 leo_sink
+xsink iref nc_int nc_int 0 vdda ncas vdda 0 leo_sink
 xbias iref nbias pbias ncas pcas vdda 0 leo_bias
 vnc nc_int 0 1.0
 

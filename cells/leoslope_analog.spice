@@ -9,14 +9,14 @@ xld dis dish disbh vddd vdda vss leo_levelup
 
 * bias and discharge sink
 xbias iref nbias pbias ncas pcas vdda vss leo_bias
-xsink iref int dish disbh ncas vdda vss leo_sink
+xsink iref int dum dish disbh ncas vdda vss leo_sink
 
 * input stage and copy; ng is the loop's break point in loop_ac
 xfe we re ng ng nd nbias pbias ncas pcas vdda vss leo_frontend
 xmir nd int dum intenh intenbh nbias ncas pcas vdda vss leo_mirror
 
 * integrator and comparator
-xint int dum vrst rsth rstbh pbias vdda vss leo_integrator
+xint int dum dum vrst rsth rstbh pbias vdda vss leo_integrator
 xcmp int vth cmp nbias pbias vdda vddd vss leo_comparator
 
 * bias lines run the length of the block

@@ -8,13 +8,7 @@ import math
 import os
 import sys
 
-IREF = 1e-6
-PERIOD = 250e-9
-SHORT_CLOCKS = 128
-LONG_CLOCKS = 2048
-# synchroniser and the registered end of discharge
-LATENCY_CLOCKS = 3
-DISCHARGE_SETTLE = 0.5e-6
+from leoslope.sequence import IREF, LATENCY_CLOCKS, LONG_CLOCKS, PERIOD, SHORT_CLOCKS, VTH
 
 
 class WaveformError(ValueError):
@@ -95,6 +89,8 @@ def waveform_edges(waveform, vdd, vddd):
         "discharge": edge - discharge_start,
         "start": integrate_start,
         "stop": integrate_stop,
+        "discharge_start": discharge_start,
+        "edge": edge,
     }
 
 
@@ -104,25 +100,26 @@ def measured_current(signal, zero):
     return IREF * (signal["discharge"] - zero["discharge"]) / window
 
 
-def residue_current(path):
-    """Zero-input current into INT, as IREF times the ratio of its integrate and discharge slopes.
-
-    The discharge slope is IREF over the capacitance, so the ratio needs no capacitance.
-    """
-    waveform = read_waveform(path)
+def integrate_slope(waveform, edges):
+    """INT's rise over the integration window, in volts per second."""
     times = next(iter(waveform.values()))
     level = column(waveform, "v(xdut.int)")
-    edges = waveform_edges(waveform, environment_float("SIGNOFF_VDD"), environment_float("SIGNOFF_VDDD"))
     rise = sample(times, level, edges["stop"]) - sample(times, level, edges["start"])
-    # skip the sink's switch-on, end at the comparator edge
-    first = edges["stop"] + DISCHARGE_SETTLE
-    last = edges["stop"] + edges["discharge"]
-    if last - first < DISCHARGE_SETTLE:
-        raise WaveformError(f"{path}: discharge too short to take its slope")
-    fall = sample(times, level, first) - sample(times, level, last)
-    if fall <= 0:
-        raise WaveformError(f"{path}: INT does not fall during discharge")
-    return IREF * (rise / edges["window"]) / (fall / (last - first))
+    return rise / edges["window"]
+
+
+def residue_current(zero, signal, current):
+    """Zero-input current into INT from the integrate slopes of a zero and a signal conversion.
+
+    Each run is a (waveform, edges) pair. The signal adds a known current, so
+    current * s0 / (s1 - s0) needs neither the capacitance nor any part of the
+    discharge, whose start carries the sink's transient.
+    """
+    slope_zero = integrate_slope(*zero)
+    step = integrate_slope(*signal) - slope_zero
+    if step <= 0:
+        raise WaveformError("INT rises no faster with the signal than at zero input")
+    return current * slope_zero / step
 
 
 def long_count(zero, residue, current=100e-9):
@@ -147,40 +144,67 @@ def environment_float(name):
     return float(value)
 
 
-def edges_of(folder, label):
-    return conversion_edges(os.path.join(folder, f"edges_{label}.txt"),
-                            environment_float("SIGNOFF_VDD"), environment_float("SIGNOFF_VDDD"))
+def load_runs(folder, labels):
+    """Waveform and edges of each labelled run in folder."""
+    vdd = environment_float("SIGNOFF_VDD")
+    vddd = environment_float("SIGNOFF_VDDD")
+    runs = {}
+    for label in labels:
+        waveform = read_waveform(os.path.join(folder, f"edges_{label}.txt"))
+        runs[label] = (waveform, waveform_edges(waveform, vdd, vddd))
+    return runs
+
+
+def crossing_split(waveform, edges):
+    """Discharge time split at INT's crossing of VTH: the crossing, and the comparator's delay after it."""
+    times = next(iter(waveform.values()))
+    level = column(waveform, "v(xdut.int)")
+    start = edges["discharge_start"]
+    moment = crossing(times, level, VTH, "fall", after=start)
+    if moment > edges["edge"]:
+        raise WaveformError(f"INT crosses VTH at {moment}, after the comparator edge")
+    return moment - start, edges["edge"] - moment
 
 
 def conversion(folder):
-    zero = edges_of(folder, "0na")
+    runs = load_runs(folder, ("0na", "10na", "100na", "750na"))
+    zero = runs["0na"][1]
+    zero_cross, zero_delay = crossing_split(*runs["0na"])
     figures = {}
     for nanoamps in (10, 100, 750):
-        signal = edges_of(folder, f"{nanoamps}na")
-        error = 100 * (measured_current(signal, zero) / (nanoamps * 1e-9) - 1)
+        current = nanoamps * 1e-9
+        signal = runs[f"{nanoamps}na"][1]
+        cross, delay = crossing_split(*runs[f"{nanoamps}na"])
+        error = 100 * (measured_current(signal, zero) / current - 1)
+        # both terms in percent of the ideal discharge-time difference
+        ideal = current * 0.5 * (signal["window"] + zero["window"]) / IREF
         figures[f"gain_{nanoamps}na_signed_pct"] = error
         figures[f"gain_error_{nanoamps}na_pct"] = abs(error)
+        comparator = 100 * (delay - zero_delay) / ideal
+        figures[f"crossing_term_{nanoamps}na_pct"] = 100 * ((cross - zero_cross) / ideal - 1)
+        figures[f"comparator_term_{nanoamps}na_signed_pct"] = comparator
+        figures[f"comparator_term_{nanoamps}na_pct"] = abs(comparator)
     figures["zero_discharge_us"] = zero["discharge"] * 1e6
+    figures["zero_comparator_delay_ns"] = zero_delay * 1e9
     return figures
 
 
 def gain_mismatch(folder):
-    zero = edges_of(folder, "0na")
-    signal = edges_of(folder, "10na")
-    residue = residue_current(os.path.join(folder, "edges_0na.txt"))
+    runs = load_runs(folder, ("0na", "10na"))
+    zero = runs["0na"][1]
+    residue = residue_current(runs["0na"], runs["10na"], 10e-9)
     return {
-        "gain_10na_pct": 100 * measured_current(signal, zero) / 10e-9,
+        "gain_10na_pct": 100 * measured_current(runs["10na"][1], zero) / 10e-9,
         "residue_na": residue * 1e9,
         "long_count_100na": long_count(zero, residue),
     }
 
 
 def low_current(folder):
-    zero = edges_of(folder, "0na")
-    signal = edges_of(folder, "1na")
+    runs = load_runs(folder, ("0na", "1na"))
     return {
-        "error_1na_na": (measured_current(signal, zero) - 1e-9) * 1e9,
-        "residue_na": residue_current(os.path.join(folder, "edges_0na.txt")) * 1e9,
+        "error_1na_na": (measured_current(runs["1na"][1], runs["0na"][1]) - 1e-9) * 1e9,
+        "residue_na": residue_current(runs["0na"], runs["1na"], 1e-9) * 1e9,
     }
 
 

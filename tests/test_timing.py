@@ -8,9 +8,17 @@ VDD = 3.3
 VDDD = 1.2
 
 
-def write_run(path, integrate_start, integrate_stop, discharge_start, edge, compare_edge="fall", step=1e-9):
-    """A conversion's control and comparator waveforms with edges at known times."""
+def write_run(path, integrate_start, integrate_stop, discharge_start, edge, compare_edge="fall", step=1e-9,
+              rise=0.01e6, delay=20e-9, dip=0.0):
+    """A conversion's control, comparator and integrator waveforms with edges at known times.
+
+    INT rises at rise (V/s) over the window, then falls to cross VTH exactly delay
+    before the comparator edge. dip (V) is a transient in the first microsecond of the
+    discharge that is gone again before the crossing.
+    """
     end = edge + 2e-6
+    peak = 0.75 + rise * (integrate_stop - integrate_start)
+    fall = (peak - timing.VTH) / (edge - delay - discharge_start)
     rows = []
     count = int(end / step) + 1
     for index in range(count):
@@ -20,12 +28,16 @@ def write_run(path, integrate_start, integrate_stop, discharge_start, edge, comp
         # comparator falls as a 10 ns ramp centred on the edge
         ramp = min(max((moment - edge) / 10e-9 + 0.5, 0.0), 1.0)
         compare = VDDD * (1 - ramp) if compare_edge == "fall" else VDDD * ramp
-        # integrator: 10 mV/us up over the window, 20 mV/us down from the discharge start
         up = min(max(moment, integrate_start), integrate_stop) - integrate_start
         down = max(moment - discharge_start, 0.0)
-        level = 0.75 + 0.01e6 * up - 0.02e6 * down
+        level = 0.75 + rise * up - fall * down - dip * max(0.0, 1.0 - abs(down - 0.5e-6) / 0.5e-6)
         rows.append(f"{moment:.12e} {steer} {sink} {compare:.9f} {level:.9f}")
     path.write_text("time v(xdut.intenh) v(xdut.dish) v(cmp) v(xdut.int)\n" + "\n".join(rows) + "\n")
+
+
+def load(path):
+    waveform = timing.read_waveform(path)
+    return waveform, timing.waveform_edges(waveform, VDD, VDDD)
 
 
 @pytest.fixture
@@ -104,18 +116,47 @@ def test_conversion_figures_from_files(environment):
     assert figures["gain_750na_signed_pct"] == pytest.approx(1.0, abs=0.01)
 
 
-def test_residue_from_known_slopes(environment):
-    path = environment / "edges_0na.txt"
-    write_run(path, 4e-6, 36e-6, 36.25e-6, 39.5e-6)
-    # 10 mV/us up against IREF's 20 mV/us down is half of IREF
-    assert timing.residue_current(path) == pytest.approx(500e-9, rel=2e-3)
+def test_residue_from_integrate_slopes(environment):
+    # 20 nA on 50 pF is 0.4 mV/us; 10 nA more makes 0.6 mV/us
+    write_run(environment / "edges_0na.txt", 4e-6, 36e-6, 36.25e-6, 39.5e-6, rise=0.4e3, dip=0.03)
+    write_run(environment / "edges_10na.txt", 4e-6, 36e-6, 36.25e-6, 39.8e-6, rise=0.6e3, dip=0.03)
+    zero = load(environment / "edges_0na.txt")
+    signal = load(environment / "edges_10na.txt")
+    assert timing.residue_current(zero, signal, 10e-9) == pytest.approx(20e-9, rel=1e-3)
 
 
-def test_residue_needs_a_falling_discharge(environment):
-    path = environment / "edges_0na.txt"
-    write_run(path, 4e-6, 36e-6, 36.25e-6, 36.5e-6)
+def test_residue_ignores_the_discharge_transient(environment):
+    write_run(environment / "edges_0na.txt", 4e-6, 36e-6, 36.25e-6, 39.5e-6, rise=0.4e3)
+    write_run(environment / "edges_10na.txt", 4e-6, 36e-6, 36.25e-6, 39.8e-6, rise=0.6e3)
+    clean = timing.residue_current(load(environment / "edges_0na.txt"), load(environment / "edges_10na.txt"), 10e-9)
+    write_run(environment / "edges_0na.txt", 4e-6, 36e-6, 36.25e-6, 39.5e-6, rise=0.4e3, dip=0.05)
+    kicked = timing.residue_current(load(environment / "edges_0na.txt"), load(environment / "edges_10na.txt"), 10e-9)
+    assert kicked == pytest.approx(clean, rel=1e-6)
+
+
+def test_residue_with_swapped_runs_fails(environment):
+    write_run(environment / "edges_0na.txt", 4e-6, 36e-6, 36.25e-6, 39.5e-6, rise=0.4e3)
+    write_run(environment / "edges_10na.txt", 4e-6, 36e-6, 36.25e-6, 39.8e-6, rise=0.6e3)
     with pytest.raises(timing.WaveformError):
-        timing.residue_current(path)
+        timing.residue_current(load(environment / "edges_10na.txt"), load(environment / "edges_0na.txt"), 10e-9)
+
+
+def test_comparator_term_of_known_delays(environment):
+    # 10 nA over a 32 us window is 320 ns of discharge; 0.32 ns more delay is 0.1%
+    write_run(environment / "edges_0na.txt", 4e-6, 36e-6, 36.25e-6, 39.0e-6, delay=20e-9)
+    write_run(environment / "edges_10na.txt", 4e-6, 36e-6, 36.25e-6, 39.0e-6 + 320.32e-9, delay=20.32e-9)
+    write_run(environment / "edges_100na.txt", 4e-6, 36e-6, 36.25e-6, 39.0e-6 + 3.2e-6 - 6.4e-9, delay=20e-9)
+    write_run(environment / "edges_750na.txt", 4e-6, 36e-6, 36.25e-6, 39.0e-6 + 24e-6, delay=19e-9)
+    figures = timing.conversion(str(environment))
+    assert figures["comparator_term_10na_pct"] == pytest.approx(0.1, abs=0.005)
+    assert figures["crossing_term_10na_pct"] == pytest.approx(0.0, abs=0.005)
+    assert figures["comparator_term_100na_pct"] == pytest.approx(0.0, abs=0.002)
+    assert figures["crossing_term_100na_pct"] == pytest.approx(-0.2, abs=0.002)
+    assert figures["comparator_term_750na_signed_pct"] == pytest.approx(-1e-9 / 24e-6 * 100, abs=0.001)
+    assert figures["comparator_term_750na_pct"] == pytest.approx(1e-9 / 24e-6 * 100, abs=0.001)
+    for nanoamps in (10, 100, 750):
+        total = figures[f"crossing_term_{nanoamps}na_pct"] + figures[f"comparator_term_{nanoamps}na_signed_pct"]
+        assert total == pytest.approx(figures[f"gain_{nanoamps}na_signed_pct"], abs=1e-6)
 
 
 def test_long_count_of_known_times():

@@ -5,18 +5,19 @@ python3 tools/decks.py     rewrites benches/{conversion,gain_mismatch,low_curren
                            function,function_long,range,overrange_long,ceiling_long}.sp
 """
 import os
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PERIOD = 250e-9
-RESET_CLOCKS = 16
-SHORT = 128
-LONG = 2048
+sys.path.insert(0, ROOT)
+
+from leoslope.sequence import PERIOD, RESET_CLOCKS, SHORT_CLOCKS, integrate_clocks, timeout_clocks  # noqa: E402
+
 # a conversion request is taken on the third clock edge after reset
 START_EDGE = 2
 FIRST_EDGE = 125e-9
 HOLD = 2e-3
 # one count in nA: 1 uA over the integrate clocks
-LSB = {False: 1e3 / SHORT, True: 1e3 / LONG}
+LSB = {setting: 1e3 / integrate_clocks(setting) for setting in (False, True)}
 
 FIXTURE = """\
 * supplies
@@ -115,10 +116,8 @@ def pulse_at(name, node, edges):
 
 
 def conversion_clocks(long):
-    integrate = LONG if long else SHORT
-    timeout = 300 if long else 160
     # request, reset, integrate, discharge to the time-out, done and margin
-    return 1 + RESET_CLOCKS + integrate + timeout + 4
+    return 1 + RESET_CLOCKS + integrate_clocks(long) + timeout_clocks(long) + 4
 
 
 def fixture(sensor, long=False, zero_edges=(), start_edges=(START_EDGE,), clock_windows=None):
@@ -144,7 +143,7 @@ def edge_timed(title, currents, labels):
     text += "\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
     text += "save v(xdut.intenh) v(xdut.dish) v(cmp) v(xdut.int)\n"
     for current, label in zip(currents, labels):
-        stop = edge(START_EDGE + 1 + RESET_CLOCKS + SHORT) + current / 1e-6 * SHORT * PERIOD + 8e-6
+        stop = edge(START_EDGE + 1 + RESET_CLOCKS + SHORT_CLOCKS) + current / 1e-6 * SHORT_CLOCKS * PERIOD + 8e-6
         text += f"alterparam sensor={current:g}\nreset\n"
         text += f"tran 2n {stop:.6g} 0 10n\n"
         text += f"wrdata edges_{label}.txt v(xdut.intenh) v(xdut.dish) v(cmp) v(xdut.int)\n"
@@ -193,12 +192,16 @@ def power(title):
     text = header(title) + fixture("100n")
     start = edge(START_EDGE)
     stop = edge(START_EDGE + conversion_clocks(False))
-    text += "\n.control\nset num_threads=1\nsave i(vdda) v(vdda) done\n"
+    text += "\n.control\nset num_threads=1\nsave i(vdda) v(vdda) i(vddd) v(vddd) done\n"
     text += f"tran 5n {stop:.6g} 0 250n\n"
     text += f"meas tran supply avg i(vdda) from={start:.6g} to={stop:.6g}\n"
-    text += "* vdda's current is negative; less the sensor current and its copy\n"
-    text += "let uw = (-supply - 2 * 100n) * v(vdda)[0] * 1e6\n"
-    text += 'echo "power_uw = $&uw"\n'
+    text += f"meas tran logic_supply avg i(vddd) from={start:.6g} to={stop:.6g}\n"
+    text += "* supply currents are negative; vdda less the sensor current and its copy\n"
+    text += "let analog_uw = (-supply - 2 * 100n) * v(vdda)[0] * 1e6\n"
+    text += "* vddd feeds the level shifters' inputs and the comparator's level-down stage\n"
+    text += "let vddd_uw = -logic_supply * v(vddd)[0] * 1e6\n"
+    text += "let uw = analog_uw + vddd_uw\n"
+    text += 'echo "power_uw = $&uw"\necho "analog_uw = $&analog_uw"\necho "vddd_uw = $&vddd_uw"\n'
     text += ".endc\n.end\n"
     return text
 
