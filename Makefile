@@ -3,15 +3,18 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/leoslope.toml
+# the drawn blocks first, then the whole channel on their extracted netlists
+CONFIGS := signoff/leo_frontend.toml signoff/leo_mirror.toml signoff/leo_sink.toml $(CONFIG)
 
 .PHONY: all setup gmid test pytest signoff pending conversion tolerance overrange-long ceiling clean
 
-all: setup cosim gmid
+all: setup cosim gmid layout
 
 setup:
 	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
 
 include mk/logic.mk
+include mk/layout.mk
 
 gmid: build/gmid/nmos_tt.csv
 
@@ -27,9 +30,14 @@ test: all pytest signoff pending
 pytest: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+# every configuration runs whole even when an earlier one fails
+signoff: cosim layout
+	@failed=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run $$config | tee build/signoff-$$name.log; \
+		tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || failed="$$failed $$name"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 pending:
 	@echo "signoff/pending:"

@@ -23,6 +23,7 @@ rel wei el 2k
 cel el sol 100n
 isens el sol pwl(0 0 0.000593875 0 0.000594875 1e-07)
 
+.include ../cells/leoslope_analog.spice
 xdut we re iref vth vrst rst inten dis cmp vdda vddd 0 leoslope_analog
 
 * d_cosim holds its outputs low until the first clock, which leaves the reset

@@ -24,6 +24,7 @@ rel wei el 2k
 cel el sol 100n
 isens el sol pwl(0 0 7.8875e-05 0 7.9875e-05 {sensor})
 
+.include ../cells/leoslope_analog.spice
 xdut we re iref vth vrst rst inten dis cmp vdda vddd 0 leoslope_analog
 
 * d_cosim holds its outputs low until the first clock, which leaves the reset

@@ -118,3 +118,94 @@ of the fixed plan added cases 10 to 12. No limit was eased for any of them.
        750 nA values lies further from 200 mV
      - frontend_dc row electrode_bias; the pick is tested in both orders in
        tests/test_timing.py
+
+Review of the first circuit and of the drawn-core plan
+------------------------------------------------------
+
+The first circuit, with every block as transistors and every row met on the
+schematic at typ, slow and fast, was read by a reviewer with no part in it, who
+reran its benches and added decks of its own. The plan for the drawn core was
+read the same way. Cases 13 to 17 concern the circuit and cases 18 to 20 the
+drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 13
+     - The sink was switched on by charging its cascode gate from the shared
+       ncas line. ncas dropped from 1.05 to 0.67 V and iref rose 23 mV, the sink
+       ran 3.6% high for about 1 us, and the comparator, whose local line hangs
+       on nbias, slowed by up to 15 ns depending on when its edge fell. At typ
+       the comparator term was +0.41% at 10 nA against a crossing term of
+       −0.29%, so the gain rows passed only because two errors partly cancelled.
+     - serious
+     - the sink runs all the time and its drain is steered between INT and DUM
+       by transmission gates with break-before-make drivers, so no bias line
+       sees the switch
+     - conversion prints ``crossing_term_*`` and ``comparator_term_*``; rows
+       ``comparator_term_10na``, ``comparator_term_100na``,
+       ``comparator_term_750na`` (0.05%), ``sink_settling`` (0.1% from 0.5 us
+       after the switch), ``sink_gap_into_int`` and ``sink_gap_out_of_int``
+       (sink_settle bench)
+   * - 14
+     - The residue was taken from INT's discharge slope from 0.5 us after the
+       sink's switch-on, inside its transient, so it read about 11% low and
+       long_timeout_margin 4 to 5 clocks low.
+     - serious
+     - the residue comes from integrate slopes alone, I·s0/(s1 − s0), with I
+       the known current of the second conversion (10 nA in gain_mismatch, 1 nA
+       in low_current)
+     - tests/test_timing.py: slopes of known answer with a transient at
+       discharge start, and swapped runs; rows ``zero_residue`` and
+       ``long_timeout_margin``
+   * - 15
+     - The ceiling record took the slow corner's cap_cmim as 10% low, while the
+       kit's wcs sets it 10% high, so the case that drives INT highest (ss,
+       3.0 V, cap 10% low) was never run, and integrator_leak stopped at 2.0 V.
+     - minor
+     - the record is corrected; integrator_leak sweeps INT from 0.8 to 2.3 V;
+       ss with bcs passives is among the crossings
+     - row ``int_conductance``; ``make crossings``
+   * - 16
+     - loop_ac found no operating point at tt and 0 C and printed no figure.
+     - minor
+     - loop_ac starts from frontend_dc's node estimates
+     - ``make crossings`` (tt at 0 C and 70 C)
+   * - 17
+     - A .noise run of the front end and mirror at 100 nA gave 3.2 nA rms per long
+       conversion and 10.7 nA per short one at typ, 85% of it flicker noise of
+       D1, D2 and the OTA pair passed to the output by the 100 nF double layer.
+     - serious for the stretch row and the datasheet
+     - D1, D2, the OTA pair and their sources are sized against flicker noise
+       before the front end is drawn
+     - ``make noise`` (frontend_noise bench), recorded before and after in
+       doc/records.rst
+   * - 18
+     - The whole-channel decks instantiate leoslope_analog, which was a listed
+       cell, and a listed parent brings in its children's schematics, so the
+       whole-channel rows would have simulated the core's schematic while the
+       documents called them extracted.
+     - serious
+     - leoslope_analog leaves the listed cells and the decks include its
+       schematic; the three core blocks are listed with their layouts
+     - a run folder's cells.spice, read once and recorded in doc/records.rst
+   * - 19
+     - Fast and hot at low supply (ff, 70 C, 3.0 V), which the specification
+       names, was covered by no corner and no planned crossing. It is the
+       leakiest case with the least gate drive on INT's off switches.
+     - moderate
+     - added to the crossings, with VDDD at both ends
+     - ``make crossings``
+   * - 20
+     - A planted fault that edits a drawn block's schematic no longer reaches the
+       simulation, which reads the netlist extracted from the unpatched GDS.
+     - moderate
+     - the layout script takes every size from the schematic, and a fault on a
+       drawn block's schematic redraws the GDS in its build step
+     - the ``d2_width`` fault entry, with ``build = "make layout"``

@@ -34,6 +34,25 @@ Comparator kicking the shared bias line
    The comparator now has a local PMOS diode fed from nbias, and the shared line
    stays quiet (range bench at every corner).
 
+Sink switched through its cascode gate
+   The first sink was turned on by connecting its cascode gate to the shared
+   ncas line. At switch-on the gate's charge pulled ncas from 1.05 to 0.67 V and
+   moved iref by 23 mV, so the sink ran 3.6% high for about 1 us, and the
+   comparator's bias, which hangs on nbias, moved with it. The comparator's
+   delay then grew with the input by up to 0.4% of the signal, partly
+   cancelled by an opposite crossing error. The sink now runs all the time and
+   only its drain is steered, between INT and DUM, and the conversion bench
+   prints both terms apart (comparator term near 0.002% at typ).
+
+Sink steering overlapped
+   The sink's first steering drivers used l=8u devices for their slow edges.
+   The PMOS switches' pull-downs were still fast enough that, with the level
+   shifter's complement lagging by about 1.2 ns, both switches conducted for
+   0.35 ns in each direction, which joins INT to DUM. The pull-downs that close
+   the PMOS switches are now l=40u and the pull-ups that close the NMOS
+   switches l=12u, which gives a gap of 2.0 to 2.3 ns at typ, slow and fast
+   (sink_settle bench).
+
 Electrode bias off centre
    D1 at w=0.8 um gave 207 mV at typical. It was widened to 0.85 um, which
    centres the bias at 201 mV.
@@ -88,6 +107,16 @@ vlnggen and SystemVerilog names
    vlnggen names its library after the first source ending in .v and exits with
    status 0 when Verilator fails. The wrapper is linked in as a .v file, and the
    recipe tests that the library exists.
+
+Residue taken inside the sink's transient
+   The zero-input residue was first taken from INT's discharge slope from
+   0.5 us after the sink's switch-on, where the switched sink still ran high, so
+   it read about 11% low and the long-count prediction 4 to 5 clocks low. It now
+   comes from the integrate slopes of two conversions alone.
+
+Loop bench without node estimates
+   loop_ac found no operating point at tt and 0 C and printed no figure. It now
+   starts from frontend_dc's node estimates.
 
 Bias change read as a missing unit prefix
    The bias change is about 0.1 mV against a 10 mV limit, which signoff takes for

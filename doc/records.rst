@@ -35,10 +35,14 @@ conversion ended at the 300-clock time-out with OVR set (``ovr_150na_long = 1``,
 count 300), and INT peaked at 2.51 V.
 
 ``make ceiling`` converts 400 nA in the long setting at the slow corner (3.0 V,
-0 C, cap_cmim 10% low), which drives INT into the mirror's ceiling.
+0 C, cap_cmim 10% high at the kit's wcs), which drives INT into the mirror's
+ceiling.
 INT peaked at 2.95 V and the conversion ended at the 300-clock time-out with OVR
-set. Discharging 2.95 V down to VTH at 1 uA on 45 pF takes about 400 clocks, so
-an over-range input always reaches the time-out.
+set. Discharging 2.95 V down to VTH at 1 uA takes about 500 clocks on the 55 pF
+of that corner and about 400 on 45 pF, so an over-range input always reaches
+the time-out. An earlier version of this record gave the slow corner's cap_cmim
+as 10% low, which is the kit's bcs. The case that drives INT highest within the
+range (ss, 3.0 V, cap_cmim 10% low) is one of the crossings below.
 
 Simulation time
 ---------------
