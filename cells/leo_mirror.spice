@@ -38,8 +38,4 @@ xd3n d3 inten vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1
 xd3p d3 inten vdda vdda sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd4n dumonb d3 vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd4p dumonb d3 vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* wiring
-cwnd nd vss 20f
-cwout out vss 15f
 .ends leo_mirror

@@ -48,10 +48,13 @@ Sink steering overlapped
    The sink's first steering drivers used l=8u devices for their slow edges.
    The PMOS switches' pull-downs were still fast enough that, with the level
    shifter's complement lagging by about 1.2 ns, both switches conducted for
-   0.35 ns in each direction, which joins INT to DUM. The pull-downs that close
-   the PMOS switches are now l=40u and the pull-ups that close the NMOS
-   switches l=12u, which gives a gap of 2.0 to 2.3 ns at typ, slow and fast
-   (sink_settle bench).
+   0.35 ns in each direction, which joins INT to DUM. Lengthening the slow
+   devices to l=40u and l=12u gave a 2 ns gap on the schematic but 9.4 ns at
+   the slow corner once extracted, because the drawn lanes load the weak edges,
+   which is close to the 10 ns bound. The pull-downs that close the PMOS switches
+   are now l=30u and the pull-ups that close the NMOS switches l=10u, which
+   gives 1.5 to 1.8 ns on the schematic and 4.6 to 6.9 ns extracted at typ, slow
+   and fast (sink_settle bench).
 
 Electrode bias off centre
    D1 at w=0.8 um gave 207 mV at typical. It was widened to 0.85 um, which
