@@ -15,6 +15,7 @@ setup:
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 gmid: build/gmid/nmos_tt.csv
 

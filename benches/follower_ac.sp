@@ -1,55 +1,61 @@
 dummy-node follower loop gain broken at its feedback gate, with the sink and mirror on dum
 
-* supply and bias
 vdda vdda 0 {vdd}
+
+* one follower with its real loads; copy is Is + Id into the mirror's input,
+* and the sink's drain goes to dum with dis low or to int with dis high
+.subckt follower_load fb dum vdda copy=200n dis=0
 iref vdda iref_src 1u
 rref iref_src iref 1k
 xbias iref nbias pbias ncas pcas vdda 0 leo_bias
-
-* discharge sink on dum (dis low) or on int (dis high)
-xsink iref int dum dis disb ncas vdda 0 leo_sink
-vdis dis 0 0
-vdisb disb 0 {vdd}
-
-* mirror with its copy steered to dum; nd carries Is + Id as MI does
+vdis dish 0 {dis}
+vdisb disbh 0 {vdd - dis}
+xsink iref int dum dish disbh ncas vdda 0 leo_sink
 xmir nd int dum 0 vdda nbias ncas pcas vdda 0 leo_mirror
-iin nd 0 dc 200n
-
-* integrator in its integrate state, int held where a long ramp leaves it
+iin nd 0 dc {copy}
 xint int dum fb vrst 0 vdda pbias vdda 0 leo_integrator
 vint int 0 1.5
 vvrst vrst_src 0 0.75
 rvrst vrst_src vrst 1k
+.ends follower_load
 
-* loop break, voltage and current injection at the follower's output
-vinj fb dum dc 0 ac 1
-iinj 0 dum dc 0 ac 0
+* zero input with the sink's 1 uA drawn from dum, and the largest in-range copy
+* with the sink on int; each loop broken with voltage and current injection
+xzero fbz dumz vdda follower_load copy=200n dis=0
+vinjz fbz dumz dc 0 ac 1
+iinjz 0 dumz dc 0 ac 0
+xfull fbf dumf vdda follower_load copy=970n dis={vdd}
+vinjf fbf dumf dc 0 ac 1
+iinjf 0 dumf dc 0 ac 0
 
-.nodeset v(dum)=0.7 v(fb)=0.7
+* start near the working point, because a cold operating point at the slow
+* corner does not converge
+.nodeset v(dumz)=0.62 v(dumf)=0.85 v(xzero.iref)=0.9 v(xfull.iref)=0.9
++ v(xzero.nbias)=0.78 v(xfull.nbias)=0.78 v(xzero.nd)=2.0 v(xfull.nd)=2.0
 .control
 set num_threads=1
 set failed = 0
 
-* T = (Tv Ti - 1) / (Tv + Ti + 2) from one run with the voltage injected and
-* one with the current injected; the ac plots read back as ac1 and ac3
-
-* zero input, the sink's 1 uA drawn from dum
 op
-let supply = v(vdda)
-set supply = "$&supply"
-let dum_zero = v(dum) - v(vrst)
-if abs(dum_zero) gt 0.2
+let offset_zero = v(dumz) - 0.75
+let offset_full = v(dumf) - 0.75
+if abs(offset_zero) gt 0.2 or abs(offset_full) gt 0.2
   set failed = 1
 end
-set dum_zero = "$&dum_zero"
-alter vinj acmag=1
-alter iinj acmag=0
+set offset_zero = "$&offset_zero"
+set offset_full = "$&offset_full"
+
+* T = (Tv Ti - 1) / (Tv + Ti + 2) from one run with the voltages injected and
+* one with the currents injected; the ac plots read back as ac1 and ac2
 ac dec 20 10 10g
-alter vinj acmag=0
-alter iinj acmag=1
+alter vinjz acmag=0
+alter vinjf acmag=0
+alter iinjz acmag=1
+alter iinjf acmag=1
 ac dec 20 10 10g
-let tv = -ac1.v(dum) / ac1.v(fb)
-let ib = -i(vinj)
+
+let tv = -ac1.v(dumz) / ac1.v(fbz)
+let ib = -ac2.i(vinjz)
 let ti = (1 - ib) / ib
 let t = (tv * ti - 1) / (tv + ti + 2)
 let gain = db(t)
@@ -58,27 +64,9 @@ let fc_zero = -1
 let phase_zero = 1000
 meas ac fc_zero when gain=0 fall=last
 meas ac phase_zero find phase at=fc_zero
-set fc_zero = "$&fc_zero"
-set phase_zero = "$&phase_zero"
 
-* largest in-range copy into dum, the sink steered to int
-alter iin dc=970n
-alter vdis dc=$supply
-alter vdisb dc=0
-op
-let dum_full = v(dum) - v(vrst)
-if abs(dum_full) gt 0.2
-  set failed = 1
-end
-set dum_full = "$&dum_full"
-alter vinj acmag=1
-alter iinj acmag=0
-ac dec 20 10 10g
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 20 10 10g
-let tv = -ac3.v(dum) / ac3.v(fb)
-let ib = -i(vinj)
+let tv = -ac1.v(dumf) / ac1.v(fbf)
+let ib = -ac2.i(vinjf)
 let ti = (1 - ib) / ib
 let t = (tv * ti - 1) / (tv + ti + 2)
 let gain = db(t)
@@ -87,24 +75,18 @@ let fc_full = -1
 let phase_full = 1000
 meas ac fc_full when gain=0 fall=last
 meas ac phase_full find phase at=fc_full
-set fc_full = "$&fc_full"
-set phase_full = "$&phase_full"
 
 * figures
-let fc_low = $fc_zero
-let fc_high = $fc_full
-let phase_low = $phase_zero
-let phase_high = $phase_full
-if fc_low le 0 or fc_high le 0 or phase_low gt 999 or phase_high gt 999
+if fc_zero le 0 or fc_full le 0 or phase_zero gt 999 or phase_full gt 999
   set failed = 1
 end
 if $failed = 0
-  let pm_zero_deg = 180 + phase_low
-  let pm_full_deg = 180 + phase_high
-  let crossover_zero_mhz = 1e-6 * fc_low
-  let crossover_full_mhz = 1e-6 * fc_high
-  let dum_offset_zero_mv = 1e3 * $dum_zero
-  let dum_offset_full_mv = 1e3 * $dum_full
+  let pm_zero_deg = 180 + phase_zero
+  let pm_full_deg = 180 + phase_full
+  let crossover_zero_mhz = 1e-6 * fc_zero
+  let crossover_full_mhz = 1e-6 * fc_full
+  let dum_offset_zero_mv = 1e3 * $offset_zero
+  let dum_offset_full_mv = 1e3 * $offset_full
   print pm_zero_deg pm_full_deg crossover_zero_mhz crossover_full_mhz dum_offset_zero_mv dum_offset_full_mv
 else
   echo "follower_ac: no operating point near vrst or no crossover"

@@ -30,6 +30,8 @@ isen el sol dc 100n
 * int forced over the ramp's range, up to the long setting's peak at ss, 3.0 V with the cap 10% low
 vforce int 0 dc 0.8
 
+* start near the working point, as frontend_dc does
+.nodeset v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
 .control
 set num_threads=1
 dc vforce 0.8 2.3 1.5
@@ -37,6 +39,13 @@ let drawn = i(vforce)
 let g = abs(drawn[1] - drawn[0]) / 1.5
 let g_int_ns = g * 1e9
 let taken_ua = drawn[0] * 1e6
-print g_int_ns taken_ua
+
+* only a dc solution carries exactly the sensor current through the 2 kohm
+let leak = abs((v(we) - v(el)) / 2k - 100n)
+if leak[0] lt 1p and leak[1] lt 1p
+  print g_int_ns taken_ua
+else
+  echo "integrator_leak: an operating point is not a dc solution"
+end
 .endc
 .end
