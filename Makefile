@@ -16,6 +16,7 @@ setup:
 include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/noise.mk
 
 gmid: build/gmid/nmos_tt.csv
 

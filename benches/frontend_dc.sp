@@ -1,10 +1,14 @@
 frontend operating points at 0, 1 nA and 750 nA
 
+.include ../cells/leo_sink.spice
+.include ../cells/leo_bias.spice
+.include ../cells/leo_mirror.spice
+
 * supply and bias
 vdda vdda 0 {vdd}
 iref vdda iref_src 1u
 rref iref_src iref 1k
-xsink iref nc_int 0 vdda ncas vdda 0 leo_sink
+xsink iref nc_int nc_int 0 vdda ncas vdda 0 leo_sink
 xbias iref nbias pbias ncas pcas vdda 0 leo_bias
 vnc nc_int 0 1.0
 

@@ -1,0 +1,151 @@
+"""Per-conversion current noise of frontend_noise, from its .noise densities.
+
+The bench writes the output density (A/√Hz into INT) and each device's part
+with wrdata. The mean current over an integration window of length T sees the
+one-sided density S(f) through sinc²(πfT), so its variance is the integral of
+S(f) sinc²(πfT) over the bench's frequency sweep.
+"""
+import math
+import os
+import re
+import sys
+
+import numpy
+
+from leoslope.sequence import LONG_CLOCKS, PERIOD, SHORT_CLOCKS
+
+WINDOWS = {"short": SHORT_CLOCKS * PERIOD, "long": LONG_CLOCKS * PERIOD}
+TOTAL = "onoise_spectrum"
+PREFIX = "onoise_"
+SHOWN = 6
+# points per decade of the integration grid, and the fT beyond which sinc² is
+# replaced by its mean 1/(2(πfT)²)
+POINTS_PER_DECADE = 10000
+AVERAGED_FROM = 50.0
+# the parts must add up to the total at every frequency
+ADD_UP_TOLERANCE = 0.01
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def read_densities(path):
+    """Frequencies and every column of a wrdata file, by name, sorted by frequency."""
+    if not os.path.exists(path):
+        raise NoiseError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise NoiseError(f"{path}: no data")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise NoiseError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise NoiseError(f"{path}:{number}: not a number") from None
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise NoiseError(f"{path}: not finite")
+    table = table[numpy.argsort(table[:, 0])]
+    frequencies = table[:, 0]
+    if frequencies[0] <= 0 or numpy.any(numpy.diff(frequencies) <= 0):
+        raise NoiseError(f"{path}: frequencies must be positive and distinct")
+    # wrdata repeats the scale, and a device can have two parts of one name
+    columns = {}
+    for index, name in enumerate(names[1:], start=1):
+        columns.setdefault(name, table[:, index])
+    if TOTAL not in columns:
+        raise NoiseError(f"{path}: no {TOTAL}")
+    return frequencies, columns
+
+
+def device_name(column):
+    """xfe.xd1 for onoise_n.xfe.xd1.nsg13_hv_nmos, rwe for onoise_rwe."""
+    path = column[len(PREFIX):]
+    if "." in path:
+        path = path.split(".", 1)[1]
+    return re.sub(r"\.nsg13_\w+$", "", path)
+
+
+def device_totals(columns):
+    """Each device's whole density, leaving out its parts (onoise_rwe_thermal and the like)."""
+    names = [name for name in columns if name.startswith(PREFIX) and name != TOTAL]
+    known = set(names)
+    totals = {}
+    for name in names:
+        cuts = [index for index, letter in enumerate(name) if letter == "_" and index > len(PREFIX)]
+        if not any(name[:index] in known for index in cuts):
+            totals[device_name(name)] = columns[name]
+    return totals
+
+
+def check_sum(frequencies, total, parts):
+    power = sum(part ** 2 for part in parts)
+    error = numpy.abs(power - total ** 2) / numpy.maximum(total ** 2, 1e-300)
+    worst = int(numpy.argmax(error))
+    if error[worst] > ADD_UP_TOLERANCE:
+        raise NoiseError(f"device parts add up to {100 * (1 + error[worst]):.1f}% of the total at {frequencies[worst]:.3g} Hz")
+
+
+def window_variance(frequencies, density, window):
+    """Integral of density·sinc²(πf·window) over the frequencies given; density in A²/Hz."""
+    frequencies = numpy.asarray(frequencies, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    decades = math.log10(frequencies[-1] / frequencies[0])
+    grid = numpy.geomspace(frequencies[0], frequencies[-1], max(int(decades * POINTS_PER_DECADE), 2))
+    # log-log interpolation; a zero density stays zero
+    floor = 1e-300
+    logs = numpy.interp(numpy.log(grid), numpy.log(frequencies), numpy.log(numpy.maximum(density, floor)))
+    values = numpy.where(logs > math.log(floor) + 1, numpy.exp(logs), 0.0)
+    x = math.pi * grid * window
+    safe = numpy.where(x == 0, 1.0, x)
+    weight = numpy.where(x < AVERAGED_FROM * math.pi, (numpy.sin(safe) / safe) ** 2, 0.5 / safe ** 2)
+    integrand = values * weight
+    return float(numpy.sum((integrand[1:] + integrand[:-1]) * numpy.diff(grid)) / 2)
+
+
+def figures(frequencies, columns):
+    """Rms current of each window in nA, and the largest parts of each in percent."""
+    total = columns[TOTAL]
+    parts = device_totals(columns)
+    if not parts:
+        raise NoiseError("no device contributions")
+    check_sum(frequencies, total, list(parts.values()))
+    results = {}
+    shares = {}
+    for setting, window in WINDOWS.items():
+        variance = window_variance(frequencies, total ** 2, window)
+        if not variance > 0:
+            raise NoiseError(f"no noise in the {setting} window")
+        results[f"noise_{setting}_na_rms"] = 1e9 * math.sqrt(variance)
+        each = {name: window_variance(frequencies, density ** 2, window) / variance for name, density in parts.items()}
+        shares[setting] = sorted(each.items(), key=lambda item: item[1], reverse=True)
+    return results, shares
+
+
+def figure_name(device):
+    return re.sub(r"\W", "_", device)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        frequencies, columns = read_densities(os.path.join(folder, "noise.txt"))
+        results, shares = figures(frequencies, columns)
+    except NoiseError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
+    for setting, ranked in shares.items():
+        for device, share in ranked[:SHOWN]:
+            print(f"share_{setting}_{figure_name(device)}_pct = {100 * share:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
