@@ -30,6 +30,12 @@ xdut we re iref vth vrst rst inten dis cmp vdda vddd 0 leoslope_analog
 * switch open and int floating; the operating point starts int at its reset level
 .ic v(xdut.int)=0.75
 
+* the electrode starts at its bias, and dum and the sink's drain at the
+* follower's level. Without them the operating point at the slow corner fails,
+* and ngspice's transient fallback leaves the double layer uncharged and the
+* input stage slewing.
+.nodeset v(we)=1.0 v(wei)=1.0 v(el)=1.0 v(xdut.dum)=0.64 v(xdut.xsink.drain)=0.64
+
 * sequencer in d_cosim, outputs through a cell's drive
 .model sequencer d_cosim simulation="$ROOT/build/cosim/leoslope_cosim.so" delay=100p
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p

@@ -30,12 +30,12 @@ xsdp out dumonb dum vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=
 * dummy switch lags the integrator switch in both directions, which makes
 * the change into int make-before-break and the change out of it break-before-make;
 * the long devices slow the edges that turn the dummy switch on, which set the gap
-xd1n d1 intenb vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd1n d1 intenb vss vss sg13_hv_nmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd1p d1 intenb vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd2n dumon d1 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd2p dumon d1 vdda vdda sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd2p dumon d1 vdda vdda sg13_hv_pmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd3n d3 inten vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd3p d3 inten vdda vdda sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd4n dumonb d3 vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd3p d3 inten vdda vdda sg13_hv_pmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd4n dumonb d3 vss vss sg13_hv_nmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd4p dumonb d3 vdda vdda sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends leo_mirror

@@ -108,8 +108,9 @@ of the fixed plan added cases 10 to 12. No limit was eased for any of them.
      - serious
      - a configuration of kind analog for the drawn core, with electrode_bias and
        bias_change at every corner on the extracted netlist, DRC and LVS
-     - not built yet: the core is not drawn, and ``core_extracted`` stands in
-       signoff/pending
+     - signoff/leo_frontend.toml: DRC, LVS, and the rows ``electrode_bias`` and
+       ``bias_change`` at every corner on the extracted front end; the channel's
+       rows in signoff/leoslope.toml simulate the extracted core too
    * - 12
      - The bias was judged at 1 nA only. A corner with 155 mV at 1 nA and an 8 mV
        change reaches 147 mV at 750 nA, outside 200 ± 50 mV, while both rows pass.

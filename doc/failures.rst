@@ -56,6 +56,14 @@ Sink steering overlapped
    gives 1.5 to 1.8 ns on the schematic and 4.6 to 6.9 ns extracted at typ, slow
    and fast (sink_settle bench).
 
+Steering gap grown by the drawn lanes
+   The mirror's steering drivers slow the edges that turn the dummy switch on
+   with l=8u devices. On the schematic this gave a gap of 3 to 5 ns out of INT,
+   but the extracted mirror's lanes load those weak edges, and the gap reached
+   10.5 ns at the slow corner, past its 10 ns bound. The four slow devices are
+   now l=6u, which gives 6.2 to 6.7 ns extracted at typ, slow and fast, 8.7 ns
+   at ss, 70 C, 3.0 V, and 1.7 ns on the schematic at ff, 0 C, 3.6 V.
+
 Electrode bias off centre
    D1 at w=0.8 um gave 207 mV at typical. It was widened to 0.85 um, which
    centres the bias at 201 mV.
@@ -82,6 +90,15 @@ Cold operating point at the slow corner
    1 nA) did not converge, and gmin and source stepping failed. The bench now
    sets node estimates near the working point and walks each current up from
    zero input in a DC sweep.
+
+Whole-channel operating point at the slow corner
+   Once the sink ran all the time, the whole channel's operating point at the
+   slow corner failed (gmin and source stepping), and ngspice's transient
+   fallback ended with the 100 nF double layer still charging through MI, so
+   about 3 uA reached DUM and INT. Conversions then never ended, and UDR, the
+   −50 nA result and the function row failed at that corner only. The channel
+   benches now set node estimates for the electrode (1.0 V), DUM and the sink's
+   drain (0.64 V), and the operating point converges at every corner.
 
 Operating point that falls back to a transient one
    ngspice replaces a failed operating point by a transient one without an error.

@@ -56,3 +56,49 @@ about 32 s a conversion, within the 40 s that the CI budget assumes.
 
 The whole ``.ci/run`` on a clean clone took 15 min 21 s of wall time on 8 cores
 (97 min of CPU), of which ``signoff run`` took 14 min 51 s.
+
+Front-end noise
+---------------
+
+``make noise`` runs the frontend_noise bench at typical: the front end, mirror,
+bias and reference diode at 100 nA, with the electrode as load and INT held at
+1.0 V. The current noise density into INT from .noise is weighted by the
+window's sinc² from 10 mHz to 100 MHz and integrated, which gives the rms
+current error of one conversion. Transient benches are noiseless, so no row
+sees this. The figures are estimates from .noise, not from a clocked
+simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes
+     - Long setting (2048 clocks)
+     - Short setting (128 clocks)
+     - Largest contributors, long setting
+   * - before (D1 0.85u/8u, D2 10u/2u, input pair 10u/4u)
+     - 3.21 nA rms
+     - 10.72 nA rms
+     - D1 53%, D2 14%, input pair 15%, mostly flicker noise
+   * - after (D1 5.1u/48u, D2 40u/8u, input pair 30u/12u, OTA load 6u/16u,
+       D1's Id source 4u/16u units)
+     - 1.59 nA rms
+     - 8.53 nA rms
+     - D1 22%, D2 8%, input pair 15%, D1's Id source 13%
+
+Both rows come from the schematic with the same bench and integration; the
+first from the sizes before the change, the second from the present ones. The
+extracted core gives the same totals (1.594 and 8.525 nA from ``make noise`` on
+build/gds). At the slow and fast corners the present sizes give 1.54 and
+1.70 nA long, 8.15 and 9.18 nA short (schematic). W/L and current of every
+resized device are unchanged, so gm/ID and the electrode bias stay where they
+were, and the power at typical is 17.9 uW.
+
+The long figure is half of what it was. The short figure falls by only a fifth,
+because after the flicker noise is gone the short window is about 78% channel
+thermal noise, mostly of D1 and its Id source, which the loop passes up to its
+crossover of 140 to 340 kHz. At a fixed current and gm/ID no sizing lowers it,
+so the short setting misses the aim of half its earlier figure (5.4 nA).
+Narrowing the loop would need a compensation capacitor, which the input loop
+has not by design, and holding nR on a capacitor during the window, which
+freezes D1's noise, is a change of the architecture. The specification's
+stretch row (0.2 nA rms, long setting) is not met by either figure.

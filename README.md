@@ -104,10 +104,12 @@ time constant near 250 us.
 
 ## Using it
 
-The project needs these tools on the machine: `signoff` (the sign-off command),
+The project needs these tools on the machine: `signoff` (the sign-off command,
+which runs KLayout's DRC, Magic and netgen for LVS and extraction, and ngspice),
 ngspice 45 with d_cosim, Verilator, Icarus Verilog, make, a C++ compiler, Python 3
-with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose
-last line is `SIGNOFF PASS` is signed off.
+with numpy, pytest and gdstk, a Python with KLayout's module in `$PYTHON_EXE` for
+the kit's PCells, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last
+line is `SIGNOFF PASS` is signed off.
 
 One conversion at the typical corner, which prints its result:
 
@@ -117,8 +119,10 @@ All the tests, as CI runs them:
 
     make test
 
-`make test` builds the sequencer's d_cosim library from source, runs pytest, runs
-`signoff run signoff/leoslope.toml` and prints `signoff/pending`.
+`make test` builds the sequencer's d_cosim library and the drawn core's GDS from
+source, runs pytest, runs `signoff run` whole on each configuration in signoff/
+(leo_frontend, leo_mirror and leo_sink, each of kind analog with DRC, LVS and
+extraction, then the whole channel in leoslope) and prints `signoff/pending`.
 `.ci/run` installs the packages first and then calls `make test`.
 
 Longer runs whose results are recorded in `doc/records.rst`:
@@ -127,6 +131,17 @@ Longer runs whose results are recorded in `doc/records.rst`:
 |---|---|
 | `make tolerance` | low_current at typical with every tolerance ten times tighter |
 | `make overrange-long` | a long-setting conversion at 150 nA, which must set OVR |
+| `make ceiling` | a long-setting conversion at 400 nA at the slow corner, INT at the mirror's ceiling |
+| `make noise` | the front end's current noise per conversion, both settings, from .noise at typical |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, on the extracted core |
+
+Other views:
+
+| Target | What it makes |
+|---|---|
+| `make layout` | build/gds/leo_frontend.gds, leo_mirror.gds and leo_sink.gds, drawn by tools/layout.py from the kit's PCells with the sizes in cells/ |
+| `make layout-png` | doc/figures/*.png, a picture of each drawn block |
+| `signoff extract signoff/leo_mirror.toml leo_mirror` | build/extracted/leo_mirror.spice, the extracted netlist (likewise the other two) |
 
 ## Layout of the repository
 
@@ -135,9 +150,9 @@ Longer runs whose results are recorded in `doc/records.rst`:
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice benches; the whole-channel ones are written by `tools/decks.py` |
-| leoslope/ | edge timing and the electrode-bias pick, used by the benches' post scripts |
-| tools/ | gm/ID sweep of the kit's models, bench writer |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| leoslope/ | the sequencer's phase lengths, edge timing, the electrode-bias pick and the noise integration, used by the benches' post scripts |
+| tools/ | gm/ID sweep of the kit's models, bench writer, layout script and its pictures |
+| signoff/ | the sign-off configurations, their locked limits and the pending list |
 | runs/ | configurations of the recorded runs |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design failures, recorded runs |
+| doc/ | design review, design failures, recorded runs, pictures of the drawn blocks |
