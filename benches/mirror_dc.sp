@@ -24,6 +24,9 @@ vintenb intenb 0 0
 vint int 0 0.75
 vdum dum 0 0.75
 
+* start near the working point, as frontend_dc does, because a cold operating
+* point at tt and 0 C does not converge
+.nodeset v(iref)=0.9 v(nbias)=0.78
 .control
 set num_threads=1
 set failed = 0

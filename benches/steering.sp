@@ -17,6 +17,8 @@ vint int 0 1.2
 vdum dum 0 0.75
 vhalf half 0 {vdd/2}
 
+* start near the working point, as frontend_dc does
+.nodeset v(iref)=0.9 v(nbias)=0.78
 .control
 set num_threads=1
 tran 0.05n 2u

@@ -102,3 +102,212 @@ Narrowing the loop would need a compensation capacitor, which the input loop
 has not by design, and holding nR on a capacitor during the window, which
 freezes D1's noise, is a change of the architecture. The specification's
 stretch row (0.2 nA rms, long setting) is not met by either figure.
+
+Crossings
+---------
+
+``make crossings`` runs runs/crossings.toml: each block's shortest bench at the
+crossings that the specification's ranges allow, with the drawn core extracted
+from build/gds and the other blocks as schematics. The rows with VDDD in them
+run at 1.08 and 1.32 V, and a cell with two figures gives both. Every row was
+met at every crossing (``SIGNOFF PASS crossings``, 16 of 16 rows).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss 70 C 3.0 V
+     - ss 70 C 3.6 V
+     - ff 0 C 3.0 V
+     - ff 0 C 3.6 V
+     - ff 70 C 3.0 V
+     - tt 0 C
+     - tt 70 C
+     - ss 0 C 3.0 V bcs
+     - ff 70 C 3.6 V wcs
+   * - electrode bias, mV (150 to 250)
+     - 219.1
+     - 219.5
+     - 186.7
+     - 187.2
+     - 212.2
+     - 190.2
+     - 215.9
+     - 193.1
+     - 212.6
+   * - bias change, mV (at most 10)
+     - 0.034
+     - 0.033
+     - 0.030
+     - 0.028
+     - 0.035
+     - 0.028
+     - 0.034
+     - 0.029
+     - 0.034
+   * - mirror copy error, % (at most 0.25)
+     - 0.031
+     - 0.046
+     - 0.053
+     - 0.078
+     - 0.034
+     - 0.063
+     - 0.040
+     - 0.047
+     - 0.049
+   * - steering overlap into INT, ns (at least 0)
+     - 2.35, 2.44
+     - 1.97, 2.10
+     - 1.56, 1.58
+     - 1.31, 1.35
+     - 1.90, 1.93
+     - 1.57, 1.63
+     - 1.90, 1.96
+     - 1.95, 2.04
+     - 1.59, 1.64
+   * - steering gap out of INT, ns (0 to 10)
+     - 8.57, 8.69
+     - 6.94, 7.10
+     - 5.68, 5.72
+     - 4.70, 4.75
+     - 7.31, 7.36
+     - 5.52, 5.59
+     - 7.11, 7.19
+     - 6.72, 6.83
+     - 6.10, 6.16
+   * - sink current against IREF, % (at most 0.25)
+     - 0.046
+     - 0.046
+     - 0.044
+     - 0.043
+     - 0.051
+     - 0.041
+     - 0.048
+     - 0.040
+     - 0.050
+   * - sink gap into INT, ns (0 to 10)
+     - 8.55
+     - 6.50
+     - 5.72
+     - 4.47, 4.50
+     - 7.25
+     - 5.52
+     - 6.83
+     - 6.93
+     - 5.68
+   * - sink gap out of INT, ns (0 to 10)
+     - 7.42, 7.47
+     - 6.04, 6.16
+     - 4.40, 4.44
+     - 3.39, 3.50
+     - 5.83, 5.88
+     - 4.43, 4.51
+     - 5.89, 5.98
+     - 5.73, 5.79
+     - 4.60, 4.72
+   * - sink settling from 0.5 us, % (at most 0.1)
+     - 0.0080
+     - 0.0082
+     - 0.0098
+     - 0.0100
+     - 0.0065
+     - 0.0104
+     - 0.0073
+     - 0.0113
+     - 0.0066
+   * - conductance on INT, nS (at most 0.2)
+     - 0.027
+     - 0.028
+     - 0.033
+     - 0.038
+     - 0.032
+     - 0.032
+     - 0.028
+     - 0.031
+     - 0.044
+   * - follower phase margin, zero input, deg (at least 45)
+     - 76.2
+     - 75.9
+     - 74.9
+     - 74.6
+     - 75.6
+     - 75.0
+     - 75.7
+     - 75.5
+     - 75.3
+   * - follower phase margin, full copy, deg (at least 45)
+     - 78.1
+     - 77.8
+     - 77.3
+     - 76.9
+     - 77.7
+     - 77.3
+     - 77.8
+     - 77.7
+     - 77.4
+   * - comparator edges (exactly 5)
+     - 5
+     - 5
+     - 5
+     - 5
+     - 5
+     - 5
+     - 5
+     - 5
+     - 5
+   * - comparator delay from the zero-input level, ns (at most 2000)
+     - 293.4
+     - 295.2
+     - 255.7
+     - 256.9
+     - 272.5
+     - 265.7
+     - 284.3
+     - 273.5
+     - 274.0
+   * - level shifter skew, ns (at most 2)
+     - 1.30, 1.35
+     - 1.06, 1.16
+     - 0.87, 0.88
+     - 0.72, 0.74
+     - 1.08, 1.10
+     - 0.85, 0.89
+     - 1.06, 1.10
+     - 1.05, 1.11
+     - 0.89, 0.92
+
+The comparator's delay from full scale lies within 0.2 ns of its delay from the
+zero-input level at every crossing. The follower's first operating point at ss,
+0 C, 3.0 V with bcs passives converged only through ngspice's transient
+fallback, and the ac analyses then found their own operating point directly.
+
+The first run of the crossings was made on the schematic, before the drawn
+core's extraction and the fixes below, and failed in three benches. None of the
+failures was a block that stopped working:
+
+- integrator_leak read 2519 and 2701 nS at tt, 0 C and ff, 0 C, 3.6 V, because
+  its operating point fell back to a transient one. The bench now starts from
+  frontend_dc's node estimates and prints no figure unless exactly the sensor
+  current flows through the electrode's 2 kohm.
+- follower_ac found no operating point at ss, 0 C, 3.0 V with bcs passives, after
+  altering its sources between its two cases. Both cases are now separate copies
+  of the fixture in one deck, with node estimates.
+- sink_settle stopped with "timestep too small" at tt, 0 C and ff, 0 C, 3.6 V
+  with VDDD at 1.08 V, with the drivers' slow devices at l=40u and l=12u. With
+  the present l=30u and l=10u the bench runs at both.
+
+A later run on the extracted core printed no figure from mirror_dc and sink_dc
+at tt and 0 C, where their operating point was no DC solution. Both benches now
+start from the same node estimates as frontend_dc.
+
+Extracted core in the channel's runs
+------------------------------------
+
+The cells.spice of a run folder of signoff/leoslope.toml
+(build/signoff/leoslope/spec/power/typ/cells.spice, CI's run) was read. It
+holds leo_frontend, leo_mirror and leo_sink marked "extracted by Magic", as
+flat sg13_hv devices with 105, 110 and 85 wiring capacitors, and leo_bias,
+leo_integrator, leo_comparator and leo_levelup as their schematics.
+leoslope_analog is not in it, because the deck includes its schematic, which
+instantiates those cells. signoff's row lines read "met on the schematic" in
+this configuration also for rows whose benches simulate the extracted core.
