@@ -13,6 +13,7 @@ import sys
 import numpy
 
 from leoslope.sequence import LONG_CLOCKS, PERIOD, SHORT_CLOCKS
+from leoslope.wrdata import read_table
 
 WINDOWS = {"short": SHORT_CLOCKS * PERIOD, "long": LONG_CLOCKS * PERIOD}
 TOTAL = "onoise_spectrum"
@@ -32,24 +33,8 @@ class NoiseError(ValueError):
 
 def read_densities(path):
     """Frequencies and every column of a wrdata file, by name, sorted by frequency."""
-    if not os.path.exists(path):
-        raise NoiseError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise NoiseError(f"{path}: no data")
-    names = lines[0]
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise NoiseError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: not a number") from None
+    names, rows = read_table(path, NoiseError)
     table = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(table)):
-        raise NoiseError(f"{path}: not finite")
     table = table[numpy.argsort(table[:, 0])]
     frequencies = table[:, 0]
     if frequencies[0] <= 0 or numpy.any(numpy.diff(frequencies) <= 0):

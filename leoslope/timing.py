@@ -9,6 +9,7 @@ import os
 import sys
 
 from leoslope.sequence import IREF, LATENCY_CLOCKS, LONG_CLOCKS, PERIOD, SHORT_CLOCKS, VTH
+from leoslope.wrdata import read_table
 
 
 class WaveformError(ValueError):
@@ -17,25 +18,8 @@ class WaveformError(ValueError):
 
 def read_waveform(path):
     """Columns of a wrdata file by vector name; any unparsed line is an error."""
-    if not os.path.exists(path):
-        raise WaveformError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise WaveformError(f"{path}: no data")
-    names = lines[0]
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise WaveformError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise WaveformError(f"{path}:{number}: not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
+    names, rows = read_table(path, WaveformError)
+    columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}
     times = columns[names[0]]
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise WaveformError(f"{path}: time runs backwards")
