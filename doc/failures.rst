@@ -64,6 +64,15 @@ Steering gap grown by the drawn lanes
    now l=6u, which gives 6.2 to 6.7 ns extracted at typ, slow and fast, 8.7 ns
    at ss, 70 C, 3.0 V, and 1.7 ns on the schematic at ff, 0 C, 3.6 V.
 
+Front end's flicker noise
+   D1 (6.8 um²), D2 and the OTA's input pair were sized for their gm/ID alone.
+   A .noise run gave 3.2 nA rms per long conversion and 10.7 nA per short one,
+   85% of it flicker noise that WE passes through the 100 nF double layer. D1,
+   D2, the input pair, the OTA load and D1's Id source are now larger at the same
+   W/L and current, which halves the long figure (1.59 nA). The short figure
+   (8.53 nA) is now set by thermal noise, which no sizing at a fixed current
+   lowers (``make noise``).
+
 Electrode bias off centre
    D1 at w=0.8 um gave 207 mV at typical. It was widened to 0.85 um, which
    centres the bias at 201 mV.

@@ -2,7 +2,10 @@ Recorded runs
 =============
 
 Runs too long for CI, or made once to check a budget, are recorded here with the
-command that made them. Every figure comes from the schematic.
+command that made them. The configurations under runs/ simulate leo_frontend,
+leo_mirror and leo_sink as extracted from build/gds and the other blocks as
+schematics, as signoff/leoslope.toml does, and each record says where a figure
+comes from the schematic alone.
 
 Tolerances ten times tighter
 ----------------------------
@@ -18,27 +21,29 @@ mismatch seeds as the row error_1na.
      - error_1na_na over 10 seeds
      - residue_na over 10 seeds
    * - ``make tolerance``
-     - −0.0059 to +0.0083 nA
-     - 12.8 to 23.2 nA (sigma 2.97 nA)
-   * - CI's ``signoff run``, default tolerances, the same seeds at typical
-     - −0.0059 to +0.0084 nA
-     - 12.8 to 23.2 nA
+     - −0.0050 to +0.0087 nA
+     - 14.9 to 28.5 nA (sigma 4.7 nA)
+   * - CI's run of commit bfc91cf, default tolerances, the same seeds at typical
+     - −0.0050 to +0.0087 nA
+     - 14.9 to 28.5 nA
 
-No seed's error at 1 nA moved by more than 0.0004 nA when the tolerances were
-tightened ten times.
+No seed's error at 1 nA moved by more than 0.0004 nA, and no residue by more
+than 0.01 nA, when the tolerances were tightened ten times. The same 0.0004 nA
+is 13 ps of discharge time, the edge timing's numerical floor, which lies far
+below the 0.05% bounds of the comparator-term rows (0.16 ns at 10 nA).
 
 Long-setting over-range
 -----------------------
 
 ``make overrange-long`` converts 150 nA in the long setting at typical. The
 conversion ended at the 300-clock time-out with OVR set (``ovr_150na_long = 1``,
-count 300), and INT peaked at 2.51 V.
+count 300), and INT peaked at 2.51 V, with the drawn core extracted.
 
 ``make ceiling`` converts 400 nA in the long setting at the slow corner (3.0 V,
 0 C, cap_cmim 10% high at the kit's wcs), which drives INT into the mirror's
 ceiling.
 INT peaked at 2.95 V and the conversion ended at the 300-clock time-out with OVR
-set. Discharging 2.95 V down to VTH at 1 uA takes about 500 clocks on the 55 pF
+set, with the drawn core extracted. Discharging 2.95 V down to VTH at 1 uA takes about 500 clocks on the 55 pF
 of that corner and about 400 on 45 pF, so an over-range input always reaches
 the time-out. An earlier version of this record gave the slow corner's cap_cmim
 as 10% low, which is the kit's bcs. The case that drives INT highest within the
@@ -54,8 +59,12 @@ benches step at most 10 ns. ``time signoff sim signoff/leoslope.toml conversion
 --corner typ`` took 130 s for its four conversions (zero, 10, 100 and 750 nA),
 about 32 s a conversion, within the 40 s that the CI budget assumes.
 
-The whole ``.ci/run`` on a clean clone took 15 min 21 s of wall time on 8 cores
-(97 min of CPU), of which ``signoff run`` took 14 min 51 s.
+The whole ``.ci/run`` on a clean clone of commit bfc91cf, with CI=true and an
+empty HOME, took 11 min 15 s of wall time and 71 min 10 s of user CPU time on
+8 cores (``time bash .ci/run``). It runs the three drawn blocks' configurations
+(DRC, LVS, extraction and their benches, under half a minute each) and then the
+channel on the extracted core. On a 2-core machine the same CPU time would take
+about 40 minutes, an estimate that was not run.
 
 Front-end noise
 ---------------
@@ -306,7 +315,7 @@ Extracted core in the channel's runs
 The cells.spice of a run folder of signoff/leoslope.toml
 (build/signoff/leoslope/spec/power/typ/cells.spice, CI's run) was read. It
 holds leo_frontend, leo_mirror and leo_sink marked "extracted by Magic", as
-flat sg13_hv devices with 105, 110 and 85 wiring capacitors, and leo_bias,
+flat sg13_hv devices with 103, 110 and 87 wiring capacitors, and leo_bias,
 leo_integrator, leo_comparator and leo_levelup as their schematics.
 leoslope_analog is not in it, because the deck includes its schematic, which
 instantiates those cells. signoff's row lines read "met on the schematic" in

@@ -32,50 +32,99 @@ its value drops out of the gain.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlist with junction
-areas and estimated wire loads, no layout) and names the `signoff` run that made
-it. No figure comes from an extracted layout or from the model yet.
+All figures are from one `.ci/run` in a clean clone of commit bfc91cf, at the
+typical, slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C) corners, with fixed
+mismatch seeds where a row has samples. The worst value is given with where it
+occurred. No figure comes from the model yet.
 
-All figures are from one `signoff run signoff/leoslope.toml` in a clean clone
-(`.ci/run`), at the typical, slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C)
-corners, with fixed mismatch seeds where a row has samples. The worst value is
-given with where it occurred.
+The drawn core (leo_frontend, leo_mirror and leo_sink) is simulated as extracted
+from its layout in every row below, and the other blocks (leo_bias,
+leo_integrator, leo_comparator, leo_levelup) as schematics with junction areas
+and estimated wire loads. signoff's own row lines say "met on the schematic" in
+the channel's configuration, but each run folder's cells.spice holds the three
+core blocks as extracted by Magic (doc/records.rst).
+
+Rows of the specification, from `signoff run signoff/leoslope.toml`:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| electrode bias, WE less RE, further of 1 nA and 750 nA | 150 to 250 mV | 212.1 mV (196.7 to 212.1) | fast |
-| bias change, 1 nA to 750 nA | at most 10 mV | 0.10 mV | fast |
-| loop phase margin at 1 nA | at least 45 deg | 100.5 deg | slow |
-| loop phase margin at 750 nA | at least 45 deg | 93.8 deg | fast |
-| start-up, bias within 1 mV | at most 20 ms | 7.7 ms | slow |
-| gain error at 10 nA | at most 1% | 0.36% | slow |
-| gain error at 100 nA | at most 1% | 0.32% | slow |
-| gain error at 750 nA | at most 1% | 0.063% | slow |
+| electrode bias, WE less RE, further of 1 nA and 750 nA | 150 to 250 mV | 212.6 mV (193.1 to 212.6) | fast |
+| bias change, 1 nA to 750 nA | at most 10 mV | 0.034 mV | fast |
+| loop phase margin at 1 nA | at least 45 deg | 78.1 deg | slow |
+| loop phase margin at 750 nA | at least 45 deg | 59.2 deg | slow |
+| start-up, bias within 1 mV | at most 20 ms | 7.5 ms | slow |
+| gain error at 10 nA | at most 1% | 0.13% | fast |
+| gain error at 100 nA | at most 1% | 0.10% | fast |
+| gain error at 750 nA | at most 1% | 0.057% | typ |
 | gain sigma at 10 nA, 30 seeds | at most 1.5% | 0.47% | typ |
-| error at 1 nA, 10 seeds a corner | ±0.5 nA | +0.011 nA (−0.011 to +0.011) | slow |
-| power at 3.3 V | at most 65 uW | 19.1 uW | typ |
-| function, 750 nA short setting | 734 to 766 nA | 750 nA (96 counts) | every corner |
-| function, 100 nA long setting | 98 to 102 nA | 100.1 nA (205 counts) | typ |
+| error at 1 nA, 10 seeds a corner | ±0.5 nA | +0.0091 nA (−0.0052 to +0.0091) | slow |
+| power at 3.3 V, VDDA and VDDD | at most 65 uW | 17.9 uW | typ |
+| function, 750 nA short setting | 734 to 766 nA | 757.8 nA (97 counts) | typ and slow; 750.0 nA (96 counts) at fast |
+| function, 100 nA long setting | 98 to 102 nA | 99.6 nA (204 counts) | typ |
 
-Rows of the project's own, from the same run:
+The same rows of the extracted front end alone, from `signoff run
+signoff/leo_frontend.toml` (DRC clean, LVS matched): electrode bias 196.7 to
+212.1 mV and bias change at most 0.10 mV over the three corners. The other two
+drawn blocks each carry one row of their own: the mirror's incremental copy
+error at 10, 100 and 750 nA with INT from 0.75 to 2.3 V is at most 0.053%, and
+the sink's current against IREF over the same range is within 0.050% (limit
+0.25% each).
+
+Rows of the project's own, from the same run of signoff/leoslope.toml:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| steering overlap into INT | at least 0 ns | 1.40 ns | fast |
-| steering gap out of INT | 0 to 10 ns | 3.84 ns (3.84 to 4.09) | typ |
-| conductance on INT while integrating | at most 0.2 nS | 0.043 nS | fast |
-| zero-input residue, 10 seeds a corner | at least 0 nA | 12.6 nA (12.6 to 23.2) | slow |
+| steering overlap into INT | at least 0 ns | 1.59 ns | fast |
+| steering gap out of INT | 0 to 10 ns | 6.72 ns (6.16 to 6.72) | slow |
+| sink's switches both off, into INT | 0 to 10 ns | 6.93 ns (5.68 to 6.93) | slow |
+| sink's switches both off, out of INT | 0 to 10 ns | 5.79 ns (4.60 to 5.79) | slow |
+| sink current from 0.5 us after the switch, against its settled value | at most 0.1% | 0.011% | slow |
+| comparator term of the gain error at 10 nA | at most 0.05% | 0.0021% | fast |
+| comparator term at 100 nA | at most 0.05% | 0.00056% | typ |
+| comparator term at 750 nA | at most 0.05% | 0.00012% | typ |
+| follower phase margin, zero input, sink on DUM | at least 45 deg | 75.3 deg | fast |
+| follower phase margin, full copy on DUM, sink on INT | at least 45 deg | 77.4 deg | fast |
+| comparator edges over five crossings | exactly 5 | 5 | every corner |
+| level shifter skew | at most 2 ns | 1.11 ns | slow |
+| conductance on INT while integrating, 0.8 to 2.3 V | at most 0.2 nS | 0.044 nS | fast |
+| zero-input residue, 10 seeds a corner | at least 0 nA | 14.8 nA (14.8 to 28.7) | slow |
 | OVR at 1.2 uA, short | set | set | every corner |
 | UDR at −150 nA, short | set | set | every corner |
 | RESULT at −50 nA, short | −66 to −34 nA | −46.9 nA (−6 counts) | every corner |
-| WE current error at the signal conversion's start | ±5 nA | 3.0 nA | fast |
-| long count at 100 nA, mean + 3 sigma of 30 seeds | at most 299 | 278.1 | typ |
+| WE current error at the signal conversion's start | ±5 nA | −0.31 nA | slow |
+| long count at 100 nA, mean + 3 sigma of 30 seeds | at most 299 | 286.2 | typ |
 
-The model rows (model_agreement, inl and the stretch noise row), the logic rows
-and the flow rows are not built yet.
+The conversion bench splits each gain error into the crossing of VTH by INT and
+the change of the comparator's delay from the zero conversion. The crossing term
+carries almost all of it (0.12%, 0.095% and 0.057% at 10, 100 and 750 nA at typ).
+
+The front end's noise per conversion at 100 nA is an estimate from .noise
+(`make noise`, doc/records.rst): 1.59 nA rms in the long setting and 8.53 nA in
+the short one at typical, on the extracted core. Transient benches are
+noiseless, so the accuracy rows above hold for the mean of many conversions,
+and a single short conversion scatters by about 8.5 nA. The specification's
+stretch row (0.2 nA rms, long setting) is not met.
+
+`make crossings` holds each block's shortest bench to its rows at nine crossings
+of process, supply, temperature and passives, with VDDD at both ends, on the
+extracted core. Every row is met there (doc/records.rst).
 
 The rows that are not met yet, and the parts not built yet, are listed in
 `signoff/pending` with their reasons.
+
+## Drawn core
+
+tools/layout.py draws each block as one row of the kit's PCells, with one Metal3
+lane a net above it, tap columns within 20 um of every device, and one
+thick-oxide marker over the block. Sizes are read from cells/*.spice.
+
+| Block | Size | Matching |
+|---|---|---|
+| leo_frontend | 416.6 × 47.2 um | D1 beside D2, the Id source and 2·Id sink strings side by side in one orientation |
+| leo_mirror | 216.5 × 24.3 um | input and output sides common-centroid (ABBA) with dummies at the row ends, cancel sink string in one orientation |
+| leo_sink | 253.6 × 29.0 um | reference and output sides interdigitated with dummies at the row ends |
+
+Pictures of the three blocks are in doc/figures/, made by `make layout-png`.
 
 ## Ports
 
