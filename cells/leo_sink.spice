@@ -30,7 +30,7 @@ xsdp drain donb dum vdda sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=
 * break-before-make; an overlap would join int to dum. The long device sets
 * the slow edge. The l=30u pull-downs close the pmos switches and must outlast
 * the level shifter's complement, which lags by about 1.2 ns. The drawn lanes
-* slow these edges further, so the gap is near 1.5 ns here and 5 to 7 ns extracted.
+* slow these edges further, so the gap is near 1.5 ns here and 4.5 to 7 ns extracted.
 xion ion disb vss vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xiop ion disb vdda vdda sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xibn ionb dis vss vss sg13_hv_nmos w=0.5u l=30u as=0.17p ad=0.17p ps=1.68u pd=1.68u
