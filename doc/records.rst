@@ -63,9 +63,9 @@ The whole ``.ci/run`` on a clean clone of commit bfc91cf, with CI=true and an
 empty HOME, took 11 min 15 s of wall time and 71 min 10 s of user CPU time on
 8 cores (``time bash .ci/run``). It runs the three drawn blocks' configurations
 (DRC, LVS, extraction and their benches, under half a minute each) and then the
-channel on the extracted core. The same run of commit f415ab7, whose only
-change to what CI runs is one reader of ngspice's tables shared by the edge
-timing and the noise integration, gave the same figures in 11 min 19 s of wall
+channel on the extracted core. The same run of commit f415ab7, which
+changes for CI only one reader of ngspice's tables, now shared by the edge
+timing and the noise integration, and a comment in leo_sink, gave the same figures in 11 min 19 s of wall
 time and 70 min 0 s of user CPU time. On a 2-core machine the same CPU time would take
 about 40 minutes, an estimate that was not run.
 
