@@ -1,4 +1,4 @@
-"""Clock and phase lengths of the sequencer, as rtl/leoslope_seq.sv sets them."""
+"""Clock and phase lengths of the sequencer, as rtl/leoslope_seq.sv sets them, and the bench levels that the edge timing reads."""
 
 PERIOD = 250e-9
 RESET_CLOCKS = 16
