@@ -17,6 +17,8 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/noise.mk
+include mk/flow.mk
+include mk/figures.mk
 
 gmid: build/gmid/nmos_tt.csv
 

@@ -30,6 +30,8 @@ vdum dum 0 0.75
 .nodeset v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 set failed = 0
 
 * T = (Tv Ti - 1) / (Tv + Ti + 2) from one run with the voltage injected and
@@ -55,6 +57,7 @@ let ti = (1 - ib) / ib
 let t = (tv * ti - 1) / (tv + ti + 2)
 let gain = db(t)
 let phase = 180 / pi * cph(t)
+wrdata loop_1na.txt gain phase
 let fc_1na = -1
 let phase_1na = 1000
 meas ac fc_1na when gain=0 fall=last
@@ -83,6 +86,7 @@ let ti = (1 - ib) / ib
 let t = (tv * ti - 1) / (tv + ti + 2)
 let gain = db(t)
 let phase = 180 / pi * cph(t)
+wrdata loop_750na.txt gain phase
 let fc_750na = -1
 let phase_750na = 1000
 meas ac fc_750na when gain=0 fall=last

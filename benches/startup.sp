@@ -24,6 +24,8 @@ vdum dum 0 0.75
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 save we re el ng nd
 
 * Power-up starts from zero on every node (uic). Nothing switches after the
@@ -31,6 +33,7 @@ save we re el ng nd
 * the 25 ms run stays near 1600 points.
 tran 10u 25m 0 20u uic
 let bias = v(we) - v(re)
+wrdata startup.txt bias
 let final = -1
 let late = 1
 meas tran final avg bias from=24m to=25m

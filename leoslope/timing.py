@@ -12,6 +12,10 @@ from leoslope.sequence import IREF, LATENCY_CLOCKS, LONG_CLOCKS, PERIOD, SHORT_C
 from leoslope.wrdata import read_table
 
 
+# currents of the gain_sweep record
+SWEEP_NANOAMPS = (3, 10, 30, 100, 300, 750)
+
+
 class WaveformError(ValueError):
     pass
 
@@ -82,6 +86,11 @@ def measured_current(signal, zero):
     """Input current read from a signal conversion less a zero-input one, both as edge times."""
     window = 0.5 * (signal["window"] + zero["window"])
     return IREF * (signal["discharge"] - zero["discharge"]) / window
+
+
+def gain_error(signal, zero, current):
+    """Signed gain error in percent of a conversion at current, after zero subtraction."""
+    return 100 * (measured_current(signal, zero) / current - 1)
 
 
 def integrate_slope(waveform, edges):
@@ -159,7 +168,7 @@ def conversion(folder):
         current = nanoamps * 1e-9
         signal = runs[f"{nanoamps}na"][1]
         cross, delay = crossing_split(*runs[f"{nanoamps}na"])
-        error = 100 * (measured_current(signal, zero) / current - 1)
+        error = gain_error(signal, zero, current)
         # both terms in percent of the ideal discharge-time difference
         ideal = current * 0.5 * (signal["window"] + zero["window"]) / IREF
         figures[f"gain_{nanoamps}na_signed_pct"] = error
@@ -170,6 +179,17 @@ def conversion(folder):
         figures[f"comparator_term_{nanoamps}na_pct"] = abs(comparator)
     figures["zero_discharge_us"] = zero["discharge"] * 1e6
     figures["zero_comparator_delay_ns"] = zero_delay * 1e9
+    return figures
+
+
+def gain_sweep(folder):
+    runs = load_runs(folder, ["0na"] + [f"{nanoamps}na" for nanoamps in SWEEP_NANOAMPS])
+    zero = runs["0na"][1]
+    figures = {}
+    for nanoamps in SWEEP_NANOAMPS:
+        error = gain_error(runs[f"{nanoamps}na"][1], zero, nanoamps * 1e-9)
+        figures[f"gain_{nanoamps}na_signed_pct"] = error
+        figures[f"gain_error_{nanoamps}na_pct"] = abs(error)
     return figures
 
 
@@ -192,7 +212,8 @@ def low_current(folder):
     }
 
 
-BENCHES = {"conversion": conversion, "gain_mismatch": gain_mismatch, "low_current": low_current}
+BENCHES = {"conversion": conversion, "gain_sweep": gain_sweep, "gain_mismatch": gain_mismatch,
+           "low_current": low_current}
 
 
 def main(argv):

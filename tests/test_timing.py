@@ -227,3 +227,25 @@ def test_bias_log_garbled_number_fails(tmp_path):
     path.write_text("bias_1na_mv = 201.5\nbias_750na_mv = 20x1\n")
     with pytest.raises(ValueError):
         frontend.read_biases(str(path))
+
+
+def test_gain_sweep_figures_from_files(environment):
+    # 1 nA over a 32 us window is 32 ns of discharge
+    errors = {3: 2.0, 10: -1.0, 30: 0.0, 100: 0.0, 300: 0.0, 750: 0.5}
+    write_run(environment / "edges_0na.txt", 4e-6, 36e-6, 36.25e-6, 39.0e-6)
+    for nanoamps, error in errors.items():
+        discharge = nanoamps * 32e-9 * (1 + error / 100)
+        write_run(environment / f"edges_{nanoamps}na.txt", 4e-6, 36e-6, 36.25e-6, 39.0e-6 + discharge)
+    figures = timing.gain_sweep(str(environment))
+    for nanoamps, error in errors.items():
+        assert figures[f"gain_{nanoamps}na_signed_pct"] == pytest.approx(error, abs=0.01)
+        assert figures[f"gain_error_{nanoamps}na_pct"] == pytest.approx(abs(error), abs=0.01)
+
+
+def test_gain_sweep_without_one_current_fails(environment):
+    write_run(environment / "edges_0na.txt", 4e-6, 36e-6, 36.25e-6, 39.0e-6)
+    for nanoamps in timing.SWEEP_NANOAMPS:
+        if nanoamps != 300:
+            write_run(environment / f"edges_{nanoamps}na.txt", 4e-6, 36e-6, 36.25e-6, 39.0e-6 + nanoamps * 32e-9)
+    with pytest.raises(timing.WaveformError):
+        timing.gain_sweep(str(environment))

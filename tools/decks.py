@@ -3,6 +3,7 @@
 
 python3 tools/decks.py     rewrites benches/{conversion,gain_mismatch,low_current,power,
                            function,function_long,range,overrange_long,ceiling_long}.sp
+                           and the record runs/gain_sweep.sp
 """
 import os
 import sys
@@ -11,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from leoslope.sequence import PERIOD, RESET_CLOCKS, SHORT_CLOCKS, integrate_clocks, timeout_clocks  # noqa: E402
+from leoslope.timing import SWEEP_NANOAMPS  # noqa: E402
 
 # a conversion request is taken on the third clock edge after reset
 START_EDGE = 2
@@ -268,9 +270,15 @@ def main():
         "ceiling_long": overrange_long("leoslope long setting at 400 nA, integrator at the mirror's ceiling",
                                        "400n", "ovr_400na_long"),
     }
-    for name, text in decks.items():
-        with open(os.path.join(ROOT, "benches", f"{name}.sp"), "w") as handle:
-            handle.write(text)
+    sweep = (0,) + SWEEP_NANOAMPS
+    records = {
+        "gain_sweep": edge_timed("leoslope gain against current, edge-timed",
+                                 [nanoamps * 1e-9 for nanoamps in sweep], [f"{nanoamps}na" for nanoamps in sweep]),
+    }
+    for folder, texts in (("benches", decks), ("runs", records)):
+        for name, text in texts.items():
+            with open(os.path.join(ROOT, folder, f"{name}.sp"), "w") as handle:
+                handle.write(text)
 
 
 if __name__ == "__main__":
