@@ -19,6 +19,7 @@ include mk/crossings.mk
 include mk/noise.mk
 include mk/flow.mk
 include mk/figures.mk
+include mk/schematic.mk
 
 gmid: build/gmid/nmos_tt.csv
 

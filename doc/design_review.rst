@@ -41,22 +41,25 @@ of the fixed plan added cases 10 to 12. No limit was eased for any of them.
        count is never stored as zero
      - range bench: 1.2 uA short sets OVR, −50 nA short reads near −50 nA, −150 nA
        short sets UDR (rows ``overrange_short``, ``negative_50na``,
-       ``underrange_short``); ``make overrange-long`` at 150 nA long; sequencer
-       tests in tests/test_sequencer.py
+       ``underrange_short``); ``make overrange-long`` at 150 nA long; the logic
+       bench's cases over_range, under_range and flagged_zero (row
+       ``logic_bench``)
    * - 4
      - One stored zero served both settings, so a zero from the other setting
        shifted RESULT by several nA, and after reset RESULT held the whole count
        with no flag.
      - serious
      - one zero register per setting, LONG latched at START, ZVALID output
-     - tests/test_sequencer.py: zero per setting, LONG changed between ZERO and a
-       conversion, reset clearing ZVALID
+     - the logic bench's cases zero_per_setting, setting_change and reset (row
+       ``logic_bench``), and the planted fault ``zero_long_pin``
    * - 5
      - A conductance g on INT costs g·Tint/(2C). An uncascoded cancel sink
        (4.9 nS) costs 2.5% at 512 us.
      - serious
      - all devices on INT together at most 0.2 nS, cascoded cancel sink
-     - integrator_leak bench, row ``int_conductance`` (0.2 nS)
+     - integrator_leak bench, row ``int_conductance`` (0.2 nS); the model's
+       block run of the current out of INT, which feeds the ``inl`` row, and the
+       planted fault ``reset_bulk``
    * - 6
      - A cancel sink 3% high leaves a zero-input residue one sigma from
        negative. PMOS-only steering cannot pass a negative current, so 1 nA would
@@ -77,7 +80,7 @@ of the fixed plan added cases 10 to 12. No limit was eased for any of them.
      - minor (stretch)
      - none within the power limit; the stretch row prints unmet with its
        estimate
-     - noise row of the model (not built yet)
+     - the model's stretch row ``noise``, which prints its estimate
    * - 9
      - Default ngspice tolerances let INT move 0.75 mV between iterations, more
        than the 0.64 mV that 1 nA leaves in the short setting.
@@ -186,7 +189,7 @@ drawn core.
      - D1, D2, the OTA pair and their sources are sized against flicker noise
        before the front end is drawn
      - ``make noise`` (frontend_noise bench), recorded before and after in
-       doc/records.rst
+       doc/records.rst; the model's stretch row ``noise`` at every corner
    * - 18
      - The whole-channel decks instantiate leoslope_analog, which was a listed
        cell, and a listed parent brings in its children's schematics, so the
@@ -208,5 +211,7 @@ drawn core.
        simulation, which reads the netlist extracted from the unpatched GDS.
      - moderate
      - the layout script takes every size from the schematic, and a fault on a
-       drawn block's schematic redraws the GDS in its build step
-     - the ``d2_width`` fault entry, with ``build = "make layout"``
+       drawn block's schematic redraws the GDS in its build step; the model's
+       fault is a connection slip in a block that stays schematic
+     - the ``d2_width`` fault entry, whose build step redraws leo_frontend, and
+       the ``reset_bulk`` entry in leo_integrator, caught by the ``inl`` row

@@ -150,3 +150,21 @@ Loop bench without node estimates
 Bias change read as a missing unit prefix
    The bias change is about 0.1 mV against a 10 mV limit, which signoff takes for
    a figure without its prefix. The bench lists it in as_printed.
+
+Sink noise analysis that found no operating point
+   The model's .noise run of the sink took the IREF source as its input, and the
+   noise analysis stopped with "too many iterations without convergence" although
+   an op on the same deck converged. The run now has an input source of its own
+   (a 0 V source behind 1 kohm), which only the input-referred figure reads.
+
+Pedestal run too short at the slow corner
+   The model's transient discharges INT from 1.9 V to VTH to measure its
+   capacitance. At the slow corner the capacitance is 55 pF, so the ramp took
+   about 66 us and ended after the run's 88 us. The run now lasts 110 us.
+
+Start-up bench on the schematic at typical
+   With the drawn blocks' schematics in place of their extracted netlists
+   (``make schematic``), startup stops at typical with "timestep too small" at
+   12.5 ns, on the reference current's node during the supply ramp. It passes on
+   the schematics at slow and fast and on the extracted core at every corner. It
+   is kept as a listed miss of that run, not mended.

@@ -115,6 +115,42 @@ has not by design, and holding nR on a capacitor during the window, which
 freezes D1's noise, is a change of the architecture. The specification's
 stretch row (0.2 nA rms, long setting) is not met by either figure.
 
+Planted fault for the model
+---------------------------
+
+The model's planted fault must move the ``inl`` or ``model_agreement`` row past
+its limit. Four slips in blocks that the model reads were tried, each patched
+into a copy of the project and run as ``signoff sim signoff/leoslope.toml model
+--corner C`` there. The first two ran on a first version of the model whose sink
+and leakage were straight lines fitted to the same sweeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 44
+
+   * - Slip
+     - Corner
+     - Model's figures
+   * - pcas feed in leo_bias drawn ten times wide (xn2, w=10u for w=1u)
+     - slow
+     - inl 0.0070%, agreement 0.089%
+   * - gate of the pcas feed on pbias in place of nbias
+     - slow
+     - inl 0.0085%, agreement 0.092%
+   * - ncas diode in leo_bias drawn ten times wide (xnc, w=3u for w=0.3u)
+     - slow, typ, fast
+     - inl 0.31%, 0.33% and 0.34%; the sink's current falls by 2.5 to 2.9% per
+       volt of INT, and the residue rises to 108 to 112 nA
+   * - bulk of the reset switch's pmos on VRST in place of VDDA
+     - typ
+     - inl 28.7%, agreement 0.090%
+
+The mirror's cascode holds the copy over INT's whole range even with pcas far
+off, so the first two move nothing. The third stays inside the row, and it was
+not run against the channel's other rows. The fourth is the planted fault
+``reset_bulk`` (tests/faults/reset_bulk.patch): the junction on INT conducts from
+about 1.35 V, and the long setting's readings flatten above about 55 nA.
+
 Crossings
 ---------
 

@@ -100,15 +100,20 @@ def int_deck(header, vdd):
 PEDESTAL_TIMES = {"open": 4e-6, "discharge": 8e-6, "again": 14e-6, "open2": 20e-6, "discharge2": 22e-6,
                   "stop": 110e-6}
 HIGH_START = 1.9
+EDGE = 5e-9
 
 
 def control_level(name, vddd, high, changes):
-    """A VDDD-level control stepping with 1 ns edges, through 2 kohm like the sequencer's."""
+    """A VDDD-level control through 2 kohm like the sequencer's.
+
+    Its edges take 5 ns, because with 1 ns the slow corner's schematic stops
+    with "timestep too small" at the sink's switch-on from 1.9 V.
+    """
     value = vddd if high else 0.0
     points = [f"0 {value:g}"]
     for moment, high in changes:
         new = vddd if high else 0.0
-        points.append(f"{moment:.9g} {value:g} {moment + 1e-9:.9g} {new:g}")
+        points.append(f"{moment:.9g} {value:g} {moment + EDGE:.9g} {new:g}")
         value = new
     return f"v{name} {name}_q 0 pwl({' '.join(points)})\nr{name} {name}_q {name} 2k\n"
 

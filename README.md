@@ -155,10 +155,11 @@ time constant near 250 us.
 
 The project needs these tools on the machine: `signoff` (the sign-off command,
 which runs KLayout's DRC, Magic and netgen for LVS and extraction, and ngspice),
-ngspice 45 with d_cosim, Verilator, Icarus Verilog, make, a C++ compiler, Python 3
-with numpy, pytest and gdstk, a Python with KLayout's module in `$PYTHON_EXE` for
-the kit's PCells, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last
-line is `SIGNOFF PASS` is signed off.
+ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD and Yosys with
+OpenROAD-flow-scripts under `$FLOW_HOME`, make, a C++ compiler, Python 3 with
+numpy, pytest, gdstk and matplotlib, a Python with KLayout's module in
+`$PYTHON_EXE` for the kit's PCells, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 One conversion at the typical corner, which prints its result:
 
@@ -183,6 +184,7 @@ Longer runs whose results are recorded in `doc/records.rst`:
 | `make ceiling` | a long-setting conversion at 400 nA at the slow corner, INT at the mirror's ceiling |
 | `make noise` | the front end's current noise per conversion, both settings, from .noise at typical |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, on the extracted core |
+| `make schematic` | the channel's benches that the drawn core can move, with the drawn blocks' schematics in place of their extracted netlists |
 
 Other views:
 
@@ -191,6 +193,9 @@ Other views:
 | `make layout` | build/gds/leo_frontend.gds, leo_mirror.gds and leo_sink.gds, drawn by tools/layout.py from the kit's PCells with the sizes in cells/ |
 | `make layout-png` | doc/figures/*.png, a picture of each drawn block |
 | `signoff extract signoff/leo_mirror.toml leo_mirror` | build/extracted/leo_mirror.spice, the extracted netlist (likewise the other two) |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow, in build/flow, with its routing, slack and power figures |
+| `make figures` | the datasheet's plots in doc/figures/, from runs that it makes in build/figures/ |
+| `signoff sim signoff/leoslope.toml model --corner typ` | the model's parameters at a corner, in the run folder's model.json, and its figures |
 
 ## Layout of the repository
 
@@ -198,10 +203,12 @@ Other views:
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| tb/ | the sequencer's self-checking testbench and its reset test, run in Icarus by leoslope/logic.py |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | benches/ | ngspice benches; the whole-channel ones are written by `tools/decks.py` |
-| leoslope/ | the sequencer's phase lengths, edge timing, the electrode-bias pick and the noise integration, used by the benches' post scripts |
-| tools/ | gm/ID sweep of the kit's models, bench writer, layout script and its pictures |
+| leoslope/ | the model of one conversion and its block runs, the logic bench's driver, the sequencer's phase lengths, edge timing, the electrode-bias pick and the noise integration |
+| tools/ | gm/ID sweep of the kit's models, bench writer, layout script and its pictures, the flow script, the datasheet's plots |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
 | runs/ | configurations of the recorded runs |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design failures, recorded runs, pictures of the drawn blocks |
+| doc/ | datasheet, design review, design failures, recorded runs, the datasheet's plots and pictures of the drawn blocks |
