@@ -160,27 +160,30 @@ ignored until DONE rises again.
      - 1
      - RESULT and flags valid, sink off for a whole clock before the reset switch closes
 
+The diagram is not to scale. The reset phase is 16 clocks and the integrate
+phase 128 or 2048.
+
 ::
 
-   CLK     _|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_|‾|_|‾|_
-   START   __|‾‾‾|______________________________________________________
-   BUSY    ______|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|______
-   rst     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾ 16 ‾‾‾‾‾‾‾|________________________________‾‾‾‾‾‾
-   int_en  ________________________|‾‾‾‾ 128 or 2048 ‾‾‾|____________________
-   dis_en  ___________________________________________|‾‾‾‾ count ‾‾‾|______
-   INT     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________/‾‾‾‾
-   CMP     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____‾‾‾‾‾
-   DONE    ‾‾‾‾‾‾|______________________________________________________|‾‾
+   CLK     _|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_|‾_
+   START   ___|‾|__________________________________________________________
+   BUSY    _____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________
+   rst     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_________________________________|‾‾‾‾‾‾‾‾‾‾
+   int_en  ___________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____________________________
+   dis_en  ___________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________
+   INT     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾////////////////\\\\\\\\\\\\\\\___/‾‾‾‾‾‾‾‾‾‾
+   CMP     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______|‾‾‾‾‾‾‾‾‾
+   DONE    ‾‾‾‾‾|____________________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾
 
 CMP passes two synchronising flip-flops, and the end of discharge is
 registered, so a comparator edge that falls t after the discharge-start edge
 gives a count of floor(t / 250 ns) + 3. Every count carries the same latency,
-and zero subtraction removes it. Figure 4 shows INT and CMP over one short
+and zero subtraction removes it. Figure 1 shows INT and CMP over one short
 conversion at 100 nA.
 
 .. figure:: figures/conversion.png
 
-   Figure 4. INT and CMP over one short conversion at 100 nA, typical corner,
+   Figure 1. INT and CMP over one short conversion at 100 nA, typical corner,
    extracted core (``make figures``, the conversion bench).
 
 Result and flags
@@ -201,11 +204,12 @@ then the raw count.
      - Range
    * - short (LONG low)
      - 7.8125 nA
-     - 1 nA to 750 nA; OVR from about 1.0 uA, UDR below about −98 nA
+     - 1 nA to 750 nA; OVR from about 1.1 uA, UDR below about −98 nA
    * - long (LONG high)
      - 0.48828 nA
-     - 1 nA to 100 nA; OVR from about 110 nA, UDR below about −25 nA
+     - 1 nA to 100 nA; OVR from about 120 nA, UDR below about −25 nA
 
+The limits of OVR and UDR above are those of the model at its design values.
 The current is RESULT times one count. OVR means that CMP did not fall before
 the time-out (160 clocks short, 300 long), and RESULT then holds the time-out
 less the zero. UDR means that CMP was already low when the discharge started,
@@ -235,16 +239,398 @@ Electrical characteristics
 Every row below was run at three corners: typical (tt, 3.3 V, 27 C, VDDD
 1.2 V), slow (ss, 3.0 V, 0 C, wcs passives, VDDD 1.08 V) and fast (ff, 3.6 V,
 70 C, bcs passives, VDDD 1.32 V). The least, typical and greatest values are over
-those corners from CI's signoff run of commit COMMIT (``.ci/run`` in a clean
+those corners from CI's signoff run of commit ed3df72 (``.ci/run`` in a clean
 clone), with the drawn core (leo_frontend, leo_mirror, leo_sink) as extracted
 from its layout and the other blocks as schematics with junction areas and
 estimated wire loads. The column "schematic" gives the least and greatest of the
 same row with the drawn blocks' schematics in their place, from ``make
-schematic`` (``signoff sim --schematic``, one nominal sample each). The model's
+schematic`` (``signoff sim --schematic``, the nominal sample, and 30 seeds for
+the two rows over mismatch at typical). There the start-up bench stopped at
+typical with "timestep too small" and gave no figure, which is kept as a listed
+miss of that run. The model's
 rows come from the numpy model of leoslope/model.py with its parameters taken from
 block runs of the extracted core at each corner.
 
-TABLE
+Input stage, extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 16 17
+
+   * - Parameter
+     - Least
+     - Typical
+     - Greatest
+     - Schematic
+     - Limit
+   * - electrode bias, WE less RE, the further of 1 nA and 750 nA from 200 mV
+     - 193.1 mV
+     - 199.5 mV
+     - 212.6 mV
+     - 193.1 to 212.6 mV
+     - 150 to 250 mV
+   * - bias change, 1 nA to 750 nA, magnitude
+     - 0.029 mV
+     - 0.030 mV
+     - 0.034 mV
+     - 0.029 to 0.034 mV
+     - at most 10 mV
+   * - input loop phase margin at 1 nA, electrode as load
+     - 78.1 deg
+     - 79.0 deg
+     - 80.5 deg
+     - 79.3 to 81.5 deg
+     - at least 45 deg
+   * - input loop phase margin at 750 nA
+     - 59.2 deg
+     - 59.5 deg
+     - 60.3 deg
+     - 62.3 to 63.0 deg
+     - at least 45 deg
+   * - start-up, supply ramp with a discharged electrode until the bias stays within 1 mV
+     - 5.50 ms
+     - 6.09 ms
+     - 7.50 ms
+     - 5.50 to 7.50 ms (no figure at typical)
+     - at most 20 ms
+
+
+.. figure:: figures/loop_ac.png
+
+   Figure 2. Gain and phase of the input loop at 1 nA and 750 nA, broken at the
+   OTA's output, typical corner, extracted core (``make figures``, the loop_ac
+   bench).
+
+.. figure:: figures/startup.png
+
+   Figure 3. Electrode bias over the supply ramp with the electrode discharged,
+   typical and slow corners, extracted core (``make figures``, the startup
+   bench).
+
+Conversion, extracted core, transistors at every block. The gain errors are
+edge-timed, after zero subtraction and before trim. Each of these figures is the
+mean that many conversions approach. The last column gives the scatter of a
+single conversion at 100 nA over the three corners (see Noise), which is far
+more than the 1 nA row's limit. A result that subtracts a zero stored from one
+conversion carries the zero's scatter too, about 1.4 times as much in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 14 14 14
+
+   * - Parameter
+     - Least
+     - Typical
+     - Greatest
+     - Schematic
+     - Limit
+     - Noise, one conversion
+   * - gain error at 10 nA, short setting, zero subtracted, no mismatch, magnitude
+     - 0.121%
+     - 0.121%
+     - 0.131%
+     - 0.154 to 0.173%
+     - at most 1%
+     - 8.1 to 9.2 nA rms (short)
+   * - gain error at 100 nA
+     - 0.093%
+     - 0.094%
+     - 0.101%
+     - 0.127 to 0.143%
+     - at most 1%
+     - 8.1 to 9.2 nA rms (short)
+   * - gain error at 750 nA
+     - 0.053%
+     - 0.057%
+     - 0.057%
+     - 0.091 to 0.099%
+     - at most 1%
+     - 8.1 to 9.2 nA rms (short)
+   * - gain at 10 nA, standard deviation over 30 mismatch seeds, typical corner
+     - 
+     - 0.47%
+     - 
+     - 0.44%
+     - at most 1.5%
+     - 8.1 to 9.2 nA rms (short)
+   * - 1 nA conversion less a zero-input one, 10 mismatch seeds a corner
+     - −0.0052 nA
+     - −0.0050 to +0.0087 nA
+     - +0.0091 nA
+     - +0.0012 to +0.0017 nA (nominal seed)
+     - −0.5 to +0.5 nA
+     - 8.1 to 9.2 nA rms (short)
+   * - RESULT at 750 nA after the stored zero, short setting
+     - 750.0 nA
+     - 757.8 nA
+     - 757.8 nA
+     - 757.8 nA
+     - 734 to 766 nA
+     - 8.1 to 9.2 nA rms (short)
+   * - RESULT at 100 nA after the stored zero, long setting, typical corner
+     - 
+     - 99.6 nA
+     - 
+     - not run
+     - 98 to 102 nA
+     - 1.54 to 1.70 nA rms (long)
+   * - power at 3.3 V less the sensor current, its copy and the discharge current, typical corner
+     - 
+     - 17.9 uW
+     - 
+     - 17.9 uW
+     - at most 65 uW
+     - 
+
+
+.. figure:: figures/gain_error.png
+
+   Figure 4. Signed gain error against the sensor current in the short setting,
+   edge-timed after zero subtraction, at the three corners, extracted core
+   (``make figures``, the gain_sweep run of runs/figures.toml).
+
+Model, with its parameters from block runs of the same netlists at each corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 16 17
+
+   * - Parameter
+     - Least
+     - Typical
+     - Greatest
+     - Schematic
+     - Limit
+   * - model against transistors on the discharge-to-integrate time ratio at 100 nA, short setting, magnitude
+     - 0.081%
+     - 0.089%
+     - 0.108%
+     - 0.097 to 0.127%
+     - at most 0.5%
+   * - integral nonlinearity over 0 to 100 nA, long setting, end-point fit, in percent of 100 nA
+     - 0.0021%
+     - 0.0034%
+     - 0.0036%
+     - 0.0011 to 0.0036%
+     - at most 0.5%
+   * - noise per conversion at 100 nA, long setting, quantization excluded, estimate
+     - 1.54 nA rms
+     - 1.59 nA rms
+     - 1.70 nA rms
+     - 1.54 to 1.70 nA rms
+     - stretch, at most 0.2 nA rms (not met)
+
+
+.. figure:: figures/inl.png
+
+   Figure 5. The model's deviation from its end-point line over 0 to 100 nA in
+   the long setting, at the three corners (``make figures``, the model bench).
+
+Rows of the design's own, extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 16 17
+
+   * - Parameter
+     - Least
+     - Typical
+     - Greatest
+     - Schematic
+     - Limit
+   * - both steering switches on as the copy moves into INT
+     - 1.59 ns
+     - 1.71 ns
+     - 2.04 ns
+     - 1.29 to 1.65 ns
+     - at least 0 ns
+   * - both steering switches off as the copy leaves INT
+     - 6.16 ns
+     - 6.17 ns
+     - 6.72 ns
+     - 2.08 to 2.27 ns
+     - 0 to 10 ns
+   * - both sink switches off as the sink moves into INT
+     - 5.68 ns
+     - 6.02 ns
+     - 6.93 ns
+     - 1.46 to 1.84 ns
+     - 0 to 10 ns
+   * - both sink switches off as the sink leaves INT
+     - 4.60 ns
+     - 5.01 ns
+     - 5.79 ns
+     - 1.45 to 1.85 ns
+     - 0 to 10 ns
+   * - sink current into INT from 0.5 us after the switch, against its settled value
+     - 0.0066%
+     - 0.0095%
+     - 0.0113%
+     - 0.018 to 0.028%
+     - at most 0.1%
+   * - comparator term of the gain error at 10 nA, magnitude
+     - 0.00095%
+     - 0.0020%
+     - 0.0021%
+     - 0.0009 to 0.0025%
+     - at most 0.05%
+   * - comparator term at 100 nA
+     - 0.00034%
+     - 0.00056%
+     - 0.00056%
+     - 0.0004 to 0.0005%
+     - at most 0.05%
+   * - comparator term at 750 nA
+     - 0.00007%
+     - 0.00012%
+     - 0.00012%
+     - 0.0001%
+     - at most 0.05%
+   * - dummy-node follower phase margin, zero input
+     - 75.3 deg
+     - 75.4 deg
+     - 75.5 deg
+     - not run
+     - at least 45 deg
+   * - dummy-node follower phase margin, full copy on DUM
+     - 77.4 deg
+     - 77.5 deg
+     - 77.7 deg
+     - not run
+     - at least 45 deg
+   * - comparator edges over five threshold crossings
+     - 5
+     - 5
+     - 5
+     - not run
+     - exactly 5
+   * - skew between the level shifter's outputs
+     - 0.89 ns
+     - 0.93 ns
+     - 1.11 ns
+     - not run
+     - at most 2 ns
+   * - conductance on INT while integrating, 0.8 to 2.3 V, magnitude
+     - 0.030 nS
+     - 0.030 nS
+     - 0.044 nS
+     - not run
+     - at most 0.2 nS
+   * - zero-input residue, 10 mismatch seeds a corner
+     - 14.8 nA
+     - 14.9 to 28.5 nA
+     - 28.7 nA
+     - 21.8 nA (nominal seed)
+     - at least 0 nA
+   * - OVR at 1.2 uA, short setting
+     - set
+     - set
+     - set
+     - not run
+     - set
+   * - UDR at −150 nA, short setting
+     - set
+     - set
+     - set
+     - not run
+     - set
+   * - RESULT at −50 nA after the stored zero, short setting
+     - −46.9 nA
+     - −46.9 nA
+     - −46.9 nA
+     - not run
+     - −66 to −34 nA
+   * - electrode current less Is at the signal conversion's start, after 2 ms with CLK held
+     - −0.31 nA
+     - −0.29 nA
+     - −0.23 nA
+     - −0.17 to −0.10 nA
+     - −5 to +5 nA
+   * - long count at 100 nA, mean plus three sigma over 30 seeds, typical corner
+     - 
+     - 286.2
+     - 
+     - 278.1
+     - at most 299
+
+The sequencer's rows come from the logic and flow benches of the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Parameter
+     - Value
+     - Limit
+   * - failed checks of the self-checking testbench (10 cases, 1064 checks)
+     - 0
+     - 0
+   * - outputs unknown from reset on, in Icarus
+     - 0
+     - 0
+   * - detailed-route violations
+     - 0
+     - 0
+   * - setup slack, slow Liberty (1.08 V, 125 C), 5% derate
+     - 198.1 ns
+     - at least 0
+   * - hold slack, slow Liberty
+     - 0.37 ns
+     - at least 0
+   * - setup slack, fast Liberty (1.32 V, −40 C), 5% derate
+     - 199.0 ns
+     - at least 0
+   * - hold slack, fast Liberty
+     - 0.093 ns
+     - at least 0
+
+The model's parameters at each corner, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Parameter
+     - Typical
+     - Slow
+     - Fast
+   * - INT's capacitance
+     - 50.15 pF
+     - 55.14 pF
+     - 45.15 pF
+   * - reset pedestal, INT at the window's start less VTH
+     - 49.84 mV
+     - 49.90 mV
+     - 49.77 mV
+   * - zero-input residue at VRST, nominal seed
+     - 22.45 nA
+     - 22.37 nA
+     - 22.57 nA
+   * - copy gain at VRST
+     - 1.00004
+     - 1.00007
+     - 1.00002
+   * - copy gain's change with INT
+     - −0.0075%/V
+     - −0.0094%/V
+     - −0.0067%/V
+   * - sink current at VTH
+     - 0.99995 uA
+     - 0.99994 uA
+     - 0.99997 uA
+   * - sink current's change with INT
+     - 0.027%/V
+     - 0.025%/V
+     - 0.030%/V
+   * - sink turn-on, as lost discharge time
+     - 4.9 ns
+     - 3.1 ns
+     - 6.5 ns
+   * - comparator delay after INT crosses VTH
+     - 272.7 ns
+     - 281.1 ns
+     - 264.0 ns
+
 
 Noise
 -----
@@ -255,7 +641,31 @@ of the front end and mirror with the electrode as their load at 100 nA, weights
 the output current density by the window's sinc² and integrates it, and adds the
 sink's share over the discharge and the comparator's input noise.
 
-NOISE
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Setting
+     - Window
+     - Least
+     - Typical
+     - Greatest
+   * - short (128 clocks)
+     - 32 us
+     - 8.15 nA rms
+     - 8.52 nA rms
+     - 9.18 nA rms
+   * - long (2048 clocks)
+     - 512 us
+     - 1.54 nA rms
+     - 1.59 nA rms
+     - 1.70 nA rms
+
+These are the model bench's figures at 100 nA over the three corners of CI's run
+of commit ed3df72, on the extracted core. The sink adds 0.008 nA rms and the
+comparator 0.006 nA rms to a long conversion. One short conversion therefore
+scatters by a little more than one count, and one long conversion by about
+three.
 
 The front end's flicker noise, passed to the output by the double layer below
 about 2 kHz, is nearly all of it. The specification's stretch goal of 0.2 nA rms
@@ -264,7 +674,28 @@ in the long setting is not met.
 Power
 -----
 
-POWER
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Part
+     - Power
+     - Source
+   * - analog blocks on VDDA and their level shifters on VDDD, at 3.3 V, less the
+       sensor current, its copy and the discharge current
+     - 17.9 uW
+     - power bench, typical corner, extracted core
+   * - sequencer at 4 MHz on VDDD (1.2 V)
+     - 27.8 uW
+     - flow bench, final netlist with its parasitics, typical Liberty (1.2 V, 25 C),
+       every input but CLK toggling once in ten clocks
+   * - total
+     - 45.7 uW
+     -
+
+The specification's limit of 65 uW applies to the analog part. The logic's
+share is an estimate from OpenSTA's power report with the stated activity, of
+which the clock tree and the flip-flops take about 23 uW.
 
 Drawn core
 ----------
@@ -310,7 +741,7 @@ Views
      - Where
      - How to make it
    * - schematic
-     - cells/*.spice, one subcircuit a block; cells/leoslope_analog.spice wires them
+     - ``cells/*.spice``, one subcircuit a block; cells/leoslope_analog.spice wires them
      - hand-written
    * - GDS of the drawn core
      - build/gds/leo_frontend.gds, leo_mirror.gds, leo_sink.gds
@@ -328,5 +759,5 @@ Views
      - build/flow/results/ihp-sg13g2/leoslope_seq/base/6_final.v
      - ``make flow`` (the kit's stock OpenROAD flow)
    * - plots of this document
-     - doc/figures/*.png
+     - ``doc/figures/*.png``
      - ``make figures`` and ``make layout-png``

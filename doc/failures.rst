@@ -168,3 +168,9 @@ Start-up bench on the schematic at typical
    12.5 ns, on the reference current's node during the supply ramp. It passes on
    the schematics at slow and fast and on the extracted core at every corner. It
    is kept as a listed miss of that run, not mended.
+
+Model's control edges too fast for the slow schematic
+   The model's transient first drove rst and dis with 1 ns edges. With the
+   drawn blocks' schematics at the slow corner it stopped with "timestep too
+   small" on the sink's drive as the sink switched in from 1.9 V. The edges are
+   now 5 ns, which moved the extracted agreement at typical by 0.0001%.

@@ -59,15 +59,39 @@ benches step at most 10 ns. ``time signoff sim signoff/leoslope.toml conversion
 --corner typ`` took 130 s for its four conversions (zero, 10, 100 and 750 nA),
 about 32 s a conversion, within the 40 s that the CI budget assumes.
 
-The whole ``.ci/run`` on a clean clone of commit bfc91cf, with CI=true and an
-empty HOME, took 11 min 15 s of wall time and 71 min 10 s of user CPU time on
+The whole ``.ci/run`` on a clean clone of commit ed3df72, with CI=true and an
+empty HOME, took 15 min 20 s of wall time and 84 min 11 s of user CPU time on
 8 cores (``time bash .ci/run``). It runs the three drawn blocks' configurations
 (DRC, LVS, extraction and their benches, under half a minute each) and then the
-channel on the extracted core. The same run of commit f415ab7, which
-changes for CI only one reader of ngspice's tables, now shared by the edge
-timing and the noise integration, and a comment in leo_sink, gave the same figures in 11 min 19 s of wall
-time and 70 min 0 s of user CPU time. On a 2-core machine the same CPU time would take
-about 40 minutes, an estimate that was not run.
+channel on the extracted core, whose rows took 712 s and its three planted
+faults 140 s. The model bench takes about 75 s a corner, and the stock flow
+about 2 minutes on two cores. The same run of commit bfc91cf, before the
+model, the logic and the flow, took 11 min 15 s and 71 min 10 s. On a 2-core
+machine the CPU time of the last run would take about 45 minutes, an estimate
+that was not run.
+
+Schematic of the drawn core
+---------------------------
+
+``make schematic`` reruns the channel's benches that the drawn core can move
+(frontend_dc, loop_ac, startup, conversion, low_current, steering, sink_settle,
+function and model at the three corners, power at typical, gain_mismatch at
+typical with 30 seeds) with ``signoff sim --schematic``, so that leo_frontend,
+leo_mirror and leo_sink are simulated from their schematics, which carry no
+estimated wire loads since the blocks were drawn. Its figures stand beside the
+extracted ones in doc/datasheet.rst. The runs were made on the circuits and
+benches of commit ed3df72, except that the model bench at typ and fast ran with
+the control edges of 1 ns that it had before. At slow it stopped with "timestep
+too small" at the sink's switch-on from 1.9 V, and it was run again there alone
+once the edges were 5 ns (the change moved the extracted agreement at typ by
+0.0001%). The runs other than frontend_dc, loop_ac and startup took 7 min 31 s
+of wall time and 35 min 41 s of user CPU time on three jobs. Every row that they
+printed is met. The start-up bench stopped at typical with "timestep too small"
+(doc/failures.rst) and printed no figure there.
+
+The gain errors are higher on the schematic (0.154 to 0.173% at 10 nA against
+0.121 to 0.131% extracted), and the steering and sink gaps are shorter (1.5 to
+2.3 ns against 4.6 to 6.9 ns), because the drawn lanes slow the drivers' edges.
 
 Front-end noise
 ---------------

@@ -32,10 +32,13 @@ its value drops out of the gain.
 
 ## Results
 
-All figures are from one `.ci/run` in a clean clone of commit bfc91cf, at the
+All figures are from one `.ci/run` in a clean clone of commit ed3df72, at the
 typical, slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C) corners, with fixed
 mismatch seeds where a row has samples. The worst value is given with where it
-occurred. No figure comes from the model yet.
+occurred. Every configuration ended `SIGNOFF PASS`. The run took 15 min 20 s of
+wall time and 84 min 11 s of user CPU time on 8 cores. doc/datasheet.rst gives
+each row's least, typical and greatest value and, for the rows that the drawn
+core can move, the same row on the drawn blocks' schematics.
 
 The drawn core (leo_frontend, leo_mirror and leo_sink) is simulated as extracted
 from its layout in every row below, and the other blocks (leo_bias,
@@ -61,6 +64,14 @@ Rows of the specification, from `signoff run signoff/leoslope.toml`:
 | power at 3.3 V, VDDA and VDDD | at most 65 uW | 17.9 uW | typ |
 | function, 750 nA short setting | 734 to 766 nA | 757.8 nA (97 counts) | typ and slow; 750.0 nA (96 counts) at fast |
 | function, 100 nA long setting | 98 to 102 nA | 99.6 nA (204 counts) | typ |
+| model against transistors, discharge-to-integrate ratio at 100 nA | at most 0.5% | 0.108% | fast (model) |
+| integral nonlinearity, 0 to 100 nA, long setting | at most 0.5% | 0.0036% | slow (model) |
+| noise per conversion at 100 nA, long setting (stretch) | at most 0.2 nA rms | 1.70 nA rms, not met | fast (model, estimate) |
+| failed checks of the sequencer's testbench | 0 | 0 of 1064 | RTL in Icarus |
+| outputs unknown from reset on | 0 | 0 | RTL in Icarus |
+| detailed-route violations | 0 | 0 | stock OpenROAD flow |
+| setup and hold slack, slow Liberty, 5% derate | at least 0 | 198.1 ns and 0.37 ns | stock flow |
+| setup and hold slack, fast Liberty, 5% derate | at least 0 | 199.0 ns and 0.093 ns | stock flow |
 
 The same rows of the extracted front end alone, from `signoff run
 signoff/leo_frontend.toml` (DRC clean, LVS matched): electrode bias 196.7 to
@@ -98,19 +109,35 @@ The conversion bench splits each gain error into the crossing of VTH by INT and
 the change of the comparator's delay from the zero conversion. The crossing term
 carries almost all of it (0.12%, 0.095% and 0.057% at 10, 100 and 750 nA at typ).
 
-The front end's noise per conversion at 100 nA is an estimate from .noise
-(`make noise`, doc/records.rst): 1.59 nA rms in the long setting and 8.53 nA in
-the short one at typical, on the extracted core. Transient benches are
-noiseless, so the accuracy rows above hold for the mean of many conversions,
-and a single short conversion scatters by about 8.5 nA. The specification's
-stretch row (0.2 nA rms, long setting) is not met.
+The model's rows come from leoslope/model.py, a numpy model of one conversion
+whose parameters the model bench fits at each corner from block runs of the same
+netlists (the copy against current and INT, the current out of INT with the sink
+off and on, a transient for the reset pedestal, INT's capacitance and the
+comparator's delay, and .noise of the front end, mirror, sink and comparator).
+The same bench runs one transistor conversion at zero and one at 100 nA in the
+short setting for the agreement row.
+
+The noise per conversion at 100 nA is an estimate from .noise, because transient
+benches are noiseless and ngspice has no periodic noise analysis: 1.54 to
+1.70 nA rms in the long setting and 8.15 to 9.18 nA rms in the short one over
+the three corners, on the extracted core. The accuracy rows above therefore hold
+for the mean of many conversions, and a single short conversion scatters by
+about one count. The specification's stretch row (0.2 nA rms, long setting) is
+not met. Nearly all of it is the front end's flicker noise (doc/records.rst).
+
+The planted faults are each caught in the same run: d2_width (D2 at a tenth of
+its width, redrawn) moves the electrode bias to 105.7 mV, diode_gate_via (a gate
+via missing on the diode-connected devices) fails LVS, reset_bulk (the reset
+switch's pmos with its bulk on VRST) moves the model's nonlinearity to 21.0 to
+34.6%, and zero_long_pin (the zero stored by the LONG pin in place of the
+latched setting) fails 56 checks of the sequencer's testbench.
 
 `make crossings` holds each block's shortest bench to its rows at nine crossings
 of process, supply, temperature and passives, with VDDD at both ends, on the
 extracted core. Every row is met there (doc/records.rst).
 
-The rows that are not met yet, and the parts not built yet, are listed in
-`signoff/pending` with their reasons.
+Every part of the specification is built. `signoff/pending` holds only the
+project's own note on signoff's row label.
 
 ## Drawn core
 
