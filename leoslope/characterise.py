@@ -4,6 +4,7 @@ Run by signoff as the model bench: it writes its decks into $SIGNOFF_DIR around
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs each in ngspice, fits the model and
 prints its figures. Any failed simulation or unread output exits non-zero.
 """
+import dataclasses
 import importlib.util
 import math
 import os
@@ -251,27 +252,27 @@ def fit_line(levels, values, centre):
 def pedestal_figures(folder, vdd, vddd, partial):
     """Pedestal, capacitance, sink turn-on and comparator delay from the transient."""
     waveform = timing.read_waveform(os.path.join(folder, "pedestal.txt"))
-    times = numpy.array(next(iter(waveform.values())))
-    level = numpy.array(timing.column(waveform, "v(xdut.int)"))
+    times = next(iter(waveform.values()))
+    level = timing.column(waveform, "v(xdut.int)")
     sink = timing.column(waveform, "v(xdut.dish)")
     compare = timing.column(waveform, "v(cmp)")
     t = PEDESTAL_TIMES
     figures = {}
     for label, after in (("low", t["open"]), ("high", t["open2"])):
-        start = timing.crossing(list(times), sink, vdd / 2, "rise", after=after)
-        cross = timing.crossing(list(times), list(level), VTH, "fall", after=start)
-        edge = timing.crossing(list(times), compare, vddd / 2, "fall", after=start)
+        start = timing.crossing(times, sink, vdd / 2, "rise", after=after)
+        cross = timing.crossing(times, level, VTH, "fall", after=start)
+        edge = timing.crossing(times, compare, vddd / 2, "fall", after=start)
         figures[label] = {"start": start, "cross": cross, "edge": edge,
-                          "level": timing.sample(list(times), list(level), start - 20e-9)}
+                          "level": timing.sample(times, level, start - 20e-9)}
 
     # capacitance from the long ramp between two levels, with the fitted sink and leak
     upper, lower = 1.7, 0.9
-    early = timing.crossing(list(times), list(level), upper, "fall", after=figures["high"]["start"])
-    late = timing.crossing(list(times), list(level), lower, "fall", after=early)
+    early = timing.crossing(times, level, upper, "fall", after=figures["high"]["start"])
+    late = timing.crossing(times, level, lower, "fall", after=early)
     unit = model.Parameters.from_mapping({**partial, "capacitance": 1.0, "pedestal": 0.0, "sink_delay": 0.0,
                                           "comparator_delay": 0.0})
     capacitance = (late - early) / (float(model.fall_time(unit, upper)) - float(model.fall_time(unit, lower)))
-    sized = dataclass_replace(unit, capacitance=capacitance)
+    sized = dataclasses.replace(unit, capacitance=capacitance)
 
     # turn-on loss at each start level, as time
     delays = {}
@@ -288,11 +289,6 @@ def pedestal_figures(folder, vdd, vddd, partial):
         "comparator_delay": low["edge"] - low["cross"],
         "comparator_delay_high": high["edge"] - high["cross"],
     }
-
-
-def dataclass_replace(parameters, **changes):
-    import dataclasses
-    return dataclasses.replace(parameters, **changes)
 
 
 def characterise(folder):
