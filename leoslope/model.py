@@ -25,9 +25,9 @@ import numpy
 from leoslope.sequence import IREF, LATENCY_CLOCKS, PERIOD, VTH, integrate_clocks, timeout_clocks
 
 VRST = 0.75
-# integration steps of the window, and quadrature points of the discharge
+# integration steps of the window, and Gauss-Legendre points of the discharge
 STEPS = 256
-NODES = 64
+NODES, WEIGHTS = numpy.polynomial.legendre.leggauss(64)
 
 
 class ModelError(ValueError):
@@ -155,13 +155,12 @@ def integrate(p, current, long):
 def fall_time(p, start):
     """Time for the discharge to take INT from start down to VTH: C times the integral of dV over the current."""
     start = numpy.asarray(start, dtype=float)
-    nodes, weights = numpy.polynomial.legendre.leggauss(NODES)
     half = 0.5 * (start - VTH)
-    levels = VTH + half[..., None] * (nodes + 1)
+    levels = VTH + half[..., None] * (NODES + 1)
     drawn = sink_current(p, levels) + leak_current(p, levels)
     if numpy.any(drawn <= 0):
         raise ModelError("the discharge current is not positive over INT's range")
-    return p.capacitance * half * numpy.sum(weights / drawn, axis=-1)
+    return p.capacitance * half * numpy.sum(WEIGHTS / drawn, axis=-1)
 
 
 def edge_time(p, current, long=False):
