@@ -65,7 +65,10 @@ empty HOME, took 15 min 20 s of wall time and 84 min 11 s of user CPU time on
 (DRC, LVS, extraction and their benches, under half a minute each) and then the
 channel on the extracted core, whose rows took 712 s and its three planted
 faults 140 s. The model bench takes about 75 s a corner, and the stock flow
-about 2 minutes on two cores. The same run of commit bfc91cf, before the
+about 2 minutes on two cores. The same run of commit c5215a0, whose model
+bench reads the pedestal waveform without copies and computes its quadrature
+points once, gave the same figures in 14 min 27 s and 78 min 13 s. The same run
+of commit bfc91cf, before the
 model, the logic and the flow, took 11 min 15 s and 71 min 10 s. On a 2-core
 machine the CPU time of the last run would take about 45 minutes, an estimate
 that was not run.
