@@ -15,7 +15,8 @@ rwe we el 2k
 cdl el sol 100n ic=0
 isen el sol dc 100n
 
-xfe we re ng ng nd nbias pbias ncas pcas vdda 0 leo_frontend
+xfe we re xf ng ng nd nbias pbias pcas vdda 0 leo_frontend
+xflt xf re 0 leo_filter
 
 * mirror, copy steered to the dummy node
 xmir nd int dum 0 vdda nbias ncas pcas vdda 0 leo_mirror

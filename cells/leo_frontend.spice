@@ -1,58 +1,156 @@
-* leo_frontend: diode-pair electrode bias and regulated common-gate input
-* ng is the ota output and mg the gate of mi. The top level joins them; they
-* stay separate ports so that the loop can be broken there with its loading.
+* leo_frontend: filtered diode-pair reference and regulated common-gate input
+* The reference diodes sit outside the loop. Their difference appears on xr,
+* which the pseudo-resistor and the filter capacitor (leo_filter, on xf) low-pass
+* below 0.03 Hz, and the ota holds we on xf. ng is the follower's output and mg
+* the gate of mi; the top level joins them, and loop_ac breaks the loop there.
 
-.subckt leo_frontend we re ng mg nd nbias pbias ncas pcas vdda vss
+.subckt leo_frontend we re xf ng mg nd nbias pbias pcas vdda vss
 
-* id source of d1, 2x2 units with an l=1u cascode, together the pbias diode's
-* 8u/32u composite; its current noise moves d1's vgs, so the area is kept large
+* id sources, both into nr, so d1 and d2 each carry id once the xr sink takes its share
 xs1a s1 pbias vdda vdda sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs1b s1 pbias vdda vdda sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs1c c1 pbias s1 vdda sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs1d c1 pbias s1 vdda sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc1 nr pcas c1 vdda sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-
-* id source of d2, a copy of the pbias diode's composite
-* d2's current flows into we and reaches the mirror, so the cascode is kept
-* on both sources to hold supply ripple out of it.
 xs2a s2a pbias vdda vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xs2b s2b pbias s2a vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xs2c s2c pbias s2b vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xs2d c2 pbias s2c vdda sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xc2 ns pcas c2 vdda sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xc2 nr pcas c2 vdda sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* bias diodes
-* noise on either gate reaches we and drives current through the double layer,
-* so both are scaled up in area at the w/l that sets the bias
-* d1 narrow and long, gm/id near 8, 245 um2 against its flicker noise
+* bias diodes, d1 narrow and long near gm/id 8, d2 wide near gm/id 27
+* xr less re is their vgs difference, which follows mobility more than threshold
 xd1 nr nr re vss sg13_hv_nmos w=5.1u l=48u as=1.734p ad=1.734p ps=10.88u pd=10.88u
-* d2 wide, gm/id near 27, 320 um2; its gate is the loop's second pole
-xd2 ns ns we vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xd2 nr nr xr vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
-* sink of 2 id on we, two copies of the nbias diode's composite
-* Its mismatch against the d2 source sets the zero-input residue, which the
-* long setting counts 16 times over, so each string has the diode's 115 um2.
-xk1 we nbias k1 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+* d2's sink on xr, the nbias diode's composite
+xk1 xr nbias k1 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 xk2 k1 nbias k2 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 xk3 k2 nbias k3 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 xk4 k3 nbias vss vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+
+* mi's standing current ib on we; the mirror's 0.9 ib cancel sink matches it,
+* and the long setting counts their mismatch 16 times over, so each has 115 um2
 xk5 we nbias k5 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 xk6 k5 nbias k6 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 xk7 k6 nbias k7 vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 xk8 k7 nbias vss vss sg13_hv_nmos w=3.6u l=8u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 
-* ota tail, 3 nbias units
-xt1 tail nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xt2 tail nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xt3 tail nbias vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pseudo-resistor, two pmos at zero vds in weak inversion, about 2e11 ohm together
+* Each gate sits a replica's vsg below one end, xr for xrf and we (held on xf) for
+* xrw, so the pair conducts exponentially as xf leaves xr either way and its
+* value tracks ut over the replica current rather than moving by decades with corner.
+xrf xf rg xr xr sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrw xf rgw xr xr sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* replicas, 9 pA each
+xrr rg rg xr xr sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrv rgw rgw we we sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrm rg rn vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrn rgw rn vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* input pair, gm/id near 21, 360 um2 a side against flicker noise
-xm1 od nr tail vss sg13_hv_nmos w=30u l=12u as=10.2p ad=10.2p ps=60.68u pd=60.68u
-xm2 ng ns tail vss sg13_hv_nmos w=30u l=12u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+* replica line, 3 nA from pbias through a 0.3/80 stack, mirrored in weak inversion
+xrs1 rs1 pbias vdda vdda sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrs2 rs2 pbias rs1 vdda sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrs3 rs3 pbias rs2 vdda sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrs4 rs4 pbias rs3 vdda sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrs5 rs5 pbias rs4 vdda sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrs6 rs6 pbias rs5 vdda sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrs7 rs7 pbias rs6 vdda sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrs8 rs8 pbias rs7 vdda sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrs9 rs9 pbias rs8 vdda sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrs10 rn pbias rs9 vdda sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrd rn rn vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* mirror load, gm/id near 7, 96 um2; larger loads lower the od pole and the phase margin
-xl1 od od vdda vdda sg13_hv_pmos w=6u l=16u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xl2 ng od vdda vdda sg13_hv_pmos w=6u l=16u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* bypass across the pseudo-resistor, closed from power-up until the delay ends
+* A pmos in an nwell on xr leaves xf no junction to the substrate. The dummy on xf
+* takes back the channel charge as the switch opens.
+xbs xr byp xf xr sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbd xf bypb xf xr sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* power-on delay, 0.5 pF lifted with vdda and drained by about 150 pA from the replica line
+* Once drained it stays low while vdda is up, so a later drift of xr never closes the bypass.
+xcd vdda dly vdda vdda sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xq dly rn vss vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* delay inverters, the first long so that the slow ramp through its threshold draws little
+xi1n dn dly vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi1p dn dly vdda vdda sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi2n bypb dn vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi2p bypb dn vdda vdda sg13_hv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xi3n byp bypb vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi3p byp bypb vdda vdda sg13_hv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* ota tails, 8 uA from pbias and about 6.5 uA into nbias; the rest runs in the
+* output mirror, so its diode never starves over the two lines' tracking
+xtp1 sp pbias vdda vdda sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xtp2 sp pbias vdda vdda sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xtp3 sp pbias vdda vdda sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xtp4 sp pbias vdda vdda sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xtp5 sp pbias vdda vdda sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xtp6 sp pbias vdda vdda sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xtp7 sp pbias vdda vdda sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xtp8 sp pbias vdda vdda sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xtn1 sn nbias vss vss sg13_hv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xtn2 sn nbias vss vss sg13_hv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xtn3 sn nbias vss vss sg13_hv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xtn4 sn nbias vss vss sg13_hv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xtn5 sn nbias vss vss sg13_hv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xtn6 sn nbias vss vss sg13_hv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* current-reuse input, each branch's current through a pmos and an nmos on the
+* same gate, so gm is near twice that of a simple pair; pmos near gm/id 20, nmos near 22
+xpa1 oa xf sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpa2 oa xf sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpa3 oa xf sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpa4 oa xf sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpa5 oa xf sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpa6 oa xf sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpa7 oa xf sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpa8 oa xf sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpa9 oa xf sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpa10 oa xf sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpb1 ob we sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpb2 ob we sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpb3 ob we sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpb4 ob we sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpb5 ob we sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpb6 ob we sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpb7 ob we sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpb8 ob we sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpb9 ob we sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xpb10 ob we sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xna1 oa xf sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xna2 oa xf sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xna3 oa xf sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xna4 oa xf sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xna5 oa xf sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xna6 oa xf sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xna7 oa xf sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xna8 oa xf sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xnb1 ob we sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xnb2 ob we sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xnb3 ob we sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xnb4 ob we sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xnb5 ob we sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xnb6 ob we sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xnb7 ob we sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xnb8 ob we sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+
+* output mirror for the tails' difference, long so that oa sits above sn
+xdm1 oa oa dm vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdm2 dm oa vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmm1 ob oa mm vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmm2 mm oa vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* dominant pole on ob
+xcc1 vss ob vss vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcc2 vss ob vss vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcc3 vss ob vss vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcc4 vss ob vss vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* follower lifts ob by a pmos vsg to mi's gate, 0.3 uA
+xfs ng pbias vdda vdda sg13_hv_pmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xfo vss ob ng ng sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * common-gate input, weak inversion up to 950 nA
 xmi nd mg we vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u

@@ -48,7 +48,8 @@ rre sol re 1k
 rwe we el 2k
 cdl el sol 100n
 isen el sol dc {current}
-xfe we re ng ng nd nbias pbias ncas pcas vdda 0 leo_frontend
+xfe we re xf ng ng nd nbias pbias pcas vdda 0 leo_frontend
+xflt xf re 0 leo_filter
 """
 
 NODESET = ".nodeset v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78\n"
