@@ -20,6 +20,8 @@ from leoslope.sequence import LATENCY_CLOCKS, PERIOD, RESET_CLOCKS, integrate_cl
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "leoslope_seq.sv"
+# the kit's clock gate, as the benches see it
+GATE_MODEL = ROOT / "rtl" / "sg13g2_lgcp_1.sv"
 BENCH = ROOT / "tb" / "leoslope_seq_tb.sv"
 RESET_BENCH = ROOT / "tb" / "leoslope_reset_tb.sv"
 
@@ -320,7 +322,8 @@ def tool(name):
 def simulate(folder, bench, name, arguments=()):
     """Compile bench with the sequencer and run it; returns what vvp printed."""
     image = Path(folder) / f"{name}.vvp"
-    build = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", str(image), str(bench), str(RTL)],
+    build = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", str(image), str(bench), str(RTL),
+                            str(GATE_MODEL)],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise LogicError(f"{Path(bench).name} does not compile:\n{build.stdout}{build.stderr}")

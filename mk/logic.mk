@@ -1,7 +1,8 @@
 LOGIC_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 COSIM_DIR := $(LOGIC_ROOT)/build/cosim
 COSIM_LIB := $(COSIM_DIR)/leoslope_cosim.so
-COSIM_SOURCES := $(LOGIC_ROOT)/rtl/leoslope_cosim.sv $(LOGIC_ROOT)/rtl/leoslope_seq.sv
+COSIM_SOURCES := $(LOGIC_ROOT)/rtl/leoslope_cosim.sv $(LOGIC_ROOT)/rtl/leoslope_seq.sv \
+	$(LOGIC_ROOT)/rtl/sg13g2_lgcp_1.sv
 
 .PHONY: cosim
 cosim: $(COSIM_LIB)
@@ -14,5 +15,5 @@ $(COSIM_LIB): $(COSIM_SOURCES) $(LOGIC_ROOT)/mk/logic.mk
 	mkdir -p $(COSIM_DIR)
 	ln -s $(LOGIC_ROOT)/rtl/leoslope_cosim.sv $(COSIM_DIR)/leoslope_cosim.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- -j 2 --top-module leoslope_cosim \
-		leoslope_cosim.v $(LOGIC_ROOT)/rtl/leoslope_seq.sv < /dev/null
+		leoslope_cosim.v $(LOGIC_ROOT)/rtl/leoslope_seq.sv $(LOGIC_ROOT)/rtl/sg13g2_lgcp_1.sv < /dev/null
 	test -f $@

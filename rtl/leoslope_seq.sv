@@ -84,82 +84,142 @@ module leoslope_seq (
     assign zero_now = store ? count : zero_count[long_mode];
     assign valid_now = store || zero_valid[long_mode];
 
+    // clock gates
+    // Every group but the phase, its controls and the synchroniser idles
+    // between its loads, so its clock runs only on the clocks that load it.
+    // Each gate's latch is open while CLK is low, and its enable, from
+    // registers on CLK and from START, changes only early in the high half,
+    // so only a settled enable reaches the gated clock.
+    logic       idle;
+    logic       timer_run;
+    logic       setting_load;
+    logic       result_load;
+    logic [1:0] zero_load;
+    logic       timer_clock;
+    logic       setting_clock;
+    logic       result_clock;
+    logic [1:0] zero_clock;
+
+    assign idle = phase == IDLE || phase == FINISHED;
+    assign timer_run = !idle || START;
+    assign setting_load = idle && START;
+    assign result_load = phase == DISCHARGING && discharge_end;
+    assign zero_load[0] = result_load && store && !long_mode;
+    assign zero_load[1] = result_load && store && long_mode;
+
+    sg13g2_lgcp_1 timer_gate (.CLK(CLK), .GATE(timer_run), .GCLK(timer_clock));
+    sg13g2_lgcp_1 setting_gate (.CLK(CLK), .GATE(setting_load), .GCLK(setting_clock));
+    sg13g2_lgcp_1 result_gate (.CLK(CLK), .GATE(result_load), .GCLK(result_clock));
+    sg13g2_lgcp_1 zero_short_gate (.CLK(CLK), .GATE(zero_load[0]), .GCLK(zero_clock[0]));
+    sg13g2_lgcp_1 zero_long_gate (.CLK(CLK), .GATE(zero_load[1]), .GCLK(zero_clock[1]));
+
+    // phase and controls
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            phase         <= IDLE;
-            timer         <= '0;
-            long_mode     <= 1'b0;
-            store_zero    <= 1'b0;
-            zero_count[0] <= '0;
-            zero_count[1] <= '0;
-            zero_valid    <= '0;
-            rst           <= 1'b1;
-            int_en        <= 1'b0;
-            dis_en        <= 1'b0;
-            RESULT        <= '0;
-            DONE          <= 1'b0;
-            BUSY          <= 1'b0;
-            OVR           <= 1'b0;
-            UDR           <= 1'b0;
-            ZVALID        <= 1'b0;
+            phase  <= IDLE;
+            rst    <= 1'b1;
+            int_en <= 1'b0;
+            dis_en <= 1'b0;
+            DONE   <= 1'b0;
+            BUSY   <= 1'b0;
         end else begin
             case (phase)
                 IDLE, FINISHED: begin
                     rst <= 1'b1;
                     phase <= IDLE;
                     if (START) begin
-                        phase      <= RESETTING;
-                        timer      <= '0;
-                        long_mode  <= LONG;
-                        store_zero <= ZERO;
-                        DONE       <= 1'b0;
-                        BUSY       <= 1'b1;
+                        phase <= RESETTING;
+                        DONE  <= 1'b0;
+                        BUSY  <= 1'b1;
                     end
                 end
 
-                RESETTING: begin
-                    timer <= timer_next;
+                RESETTING:
                     if (timer == TIMER_BITS'(RESET_CLOCKS - 1)) begin
                         phase  <= INTEGRATING;
-                        timer  <= '0;
                         rst    <= 1'b0;
                         int_en <= 1'b1;
                     end
-                end
 
-                INTEGRATING: begin
-                    timer <= timer_next;
+                INTEGRATING:
                     if (timer == integrate_last) begin
                         phase  <= DISCHARGING;
-                        timer  <= '0;
                         int_en <= 1'b0;
                         dis_en <= 1'b1;
                     end
-                end
 
                 // rst stays low through the done clock, so the sink is off
                 // for a whole clock before the reset switch closes
-                DISCHARGING: begin
-                    timer <= timer_next;
+                DISCHARGING:
                     if (discharge_end) begin
                         phase  <= FINISHED;
                         dis_en <= 1'b0;
                         DONE   <= 1'b1;
                         BUSY   <= 1'b0;
-                        OVR    <= over_range;
-                        UDR    <= under_range;
-                        ZVALID <= valid_now;
-                        RESULT <= 12'(count) - (valid_now ? 12'(zero_now) : 12'd0);
-                        if (store) begin
-                            zero_count[long_mode] <= count;
-                            zero_valid[long_mode] <= 1'b1;
-                        end
                     end
-                end
 
                 default: phase <= IDLE;
             endcase
         end
+    end
+
+    // timer, whose clock runs in idle only with START
+    always_ff @(posedge timer_clock or negedge RST_N) begin
+        if (!RST_N)
+            timer <= '0;
+        else
+            case (phase)
+                IDLE, FINISHED: timer <= '0;
+                RESETTING: timer <= timer == TIMER_BITS'(RESET_CLOCKS - 1) ? '0 : timer_next;
+                INTEGRATING: timer <= timer == integrate_last ? '0 : timer_next;
+                DISCHARGING: timer <= timer_next;
+                default: ;
+            endcase
+    end
+
+    // settings latched at START
+    always_ff @(posedge setting_clock or negedge RST_N) begin
+        if (!RST_N) begin
+            long_mode  <= 1'b0;
+            store_zero <= 1'b0;
+        end else begin
+            long_mode  <= LONG;
+            store_zero <= ZERO;
+        end
+    end
+
+    // result and flags
+    always_ff @(posedge result_clock or negedge RST_N) begin
+        if (!RST_N) begin
+            RESULT <= '0;
+            OVR    <= 1'b0;
+            UDR    <= 1'b0;
+            ZVALID <= 1'b0;
+        end else begin
+            OVR    <= over_range;
+            UDR    <= under_range;
+            ZVALID <= valid_now;
+            RESULT <= 12'(count) - (valid_now ? 12'(zero_now) : 12'd0);
+        end
+    end
+
+    // zero registers, one for each setting
+    for (genvar setting = 0; setting < 2; setting++) begin : zero_register
+        logic [COUNT_BITS-1:0] stored;
+        logic                  valid;
+
+        always_ff @(posedge zero_clock[setting] or negedge RST_N) begin
+            if (!RST_N) begin
+                stored <= '0;
+                valid  <= 1'b0;
+            end else begin
+                stored <= count;
+                valid  <= 1'b1;
+            end
+        end
+
+        assign zero_count[setting] = stored;
+        assign zero_valid[setting] = valid;
     end
 
 endmodule
