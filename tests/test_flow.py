@@ -95,3 +95,144 @@ def test_rc_scale_follows_extraction():
     adjust = next(index for index, line in enumerate(lines) if line.startswith("adjust_rc"))
     assert extract < adjust < lines.index("write_spef slow.spef")
     assert "-res_factor 1.11 -cc_factor 1.11 -gndc_factor 1.11" in lines[adjust]
+
+
+# switching activity
+VCD = """\
+$timescale 1ns $end
+$scope module tb $end
+$var reg 1 ! CLK $end
+$scope module dut $end
+$var wire 1 ! CLK $end
+$var reg 1 " run $end
+$var reg 2 # state [1:0] $end
+$var parameter 32 % WIDTH $end
+$scope module gate $end
+$var wire 1 $ enable $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$dumpall
+b10 %
+$end
+#0
+$dumpvars
+0!
+0"
+b0 #
+x$
+$end
+#10
+1!
+1"
+1$
+#20
+0!
+b10 #
+#30
+1!
+0"
+#40
+0!
+b1 #
+#50
+1!
+#60
+0!
+#70
+1!
+#80
+0!
+"""
+SCOPE = ("tb", "dut")
+
+
+def test_activity_per_clock_and_duty():
+    activities = flow.vcd_activities(VCD, SCOPE, "CLK")
+    assert sorted(activities) == ["CLK", "run", "state[0]", "state[1]"]
+    assert activities["CLK"] == pytest.approx((2.0, 0.5))
+    assert activities["run"] == pytest.approx((0.5, 0.25))
+    assert activities["state[1]"] == pytest.approx((0.5, 0.25))
+    assert activities["state[0]"] == pytest.approx((0.25, 0.5))
+
+
+def test_toggles_span_and_cycles():
+    bits, span, cycles = flow.vcd_toggles(VCD, SCOPE, "CLK")
+    assert (span, cycles) == (80, 4)
+    assert bits["state[0]"] == (1, 40)
+
+
+def test_unknown_values_neither_toggle_nor_count_as_high():
+    text = VCD.replace('0"\nb0 #', 'x"\nb0 #')
+    assert flow.vcd_toggles(text, SCOPE, "CLK")[0]["run"] == (1, 20)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "enddefinitions"),
+    (VCD[:VCD.index("#0")], "time span"),
+    (VCD.replace("b10 #", "b12 #"), "garbled VCD vector"),
+    (VCD.replace("b1 #", "b101 #"), "wider"),
+    (VCD.replace('0"\n', 'q"\n', 1), "unparsed"),
+    (VCD.replace("#30", "#3x"), "garbled VCD time"),
+    (VCD.replace("state [1:0]", "state"), "no range"),
+    (VCD.replace("$upscope $end\n", "$upscope $end\n$upscope $end\n$upscope $end\n", 1), "outside"),
+])
+def test_garbled_vcd_fails(text, message):
+    with pytest.raises(flow.FlowError, match=message):
+        flow.vcd_activities(text, SCOPE, "CLK")
+
+
+def test_missing_scope_fails():
+    with pytest.raises(flow.FlowError, match="declares nothing"):
+        flow.vcd_activities(VCD, ("tb", "sequencer"), "CLK")
+
+
+def test_missing_or_idle_clock_fails():
+    with pytest.raises(flow.FlowError, match="no CLK2"):
+        flow.vcd_activities(VCD, SCOPE, "CLK2")
+    with pytest.raises(flow.FlowError, match="never toggles"):
+        flow.vcd_activities(VCD.replace("\n1!", "\n0!"), SCOPE, "CLK")
+
+
+def test_activity_report():
+    text = "VCD info: dumpfile activity.vcd opened for output.\nACTIVITY conversions = 4 clocks = 8874 result = 205\n"
+    assert flow.read_activity_report(text) == (4, 8874)
+
+
+@pytest.mark.parametrize("text", [
+    "VCD info: dumpfile activity.vcd opened for output.\n",
+    "ACTIVITY conversions = four clocks = 8874 result = 205\n",
+    "ACTIVITY conversions = 0 clocks = 0 result = 0\n",
+    "ACTIVITY conversions = 4 clocks = 8874 result = 205\n" * 2,
+])
+def test_bad_activity_report_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.read_activity_report(text)
+
+
+def test_activity_bench_writes_a_vcd(tmp_path):
+    vcd = flow.write_activity(tmp_path)
+    activities = flow.vcd_activities(vcd.read_text(), flow.ACTIVITY_SCOPE, flow.ACTIVITY_CLOCK)
+    # the timer counts through every clock of a conversion, START comes once in each
+    assert activities["timer[0]"][0] == pytest.approx(1.0, abs=0.01)
+    assert 0 < activities["START"][0] < 0.01
+    assert activities["result_clock"][0] == pytest.approx(activities["START"][0])
+
+
+def test_annotated_pins():
+    assert flow.annotated_pins("[INFO] x\nAnnotated 26 pin activities.\nvcd 26\n") == 26
+
+
+@pytest.mark.parametrize("text", ["vcd 26\n", "Annotated many pin activities.\n",
+                                  "Annotated 1 pin activities.\nAnnotated 2 pin activities.\n"])
+def test_missing_annotation_count_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.annotated_pins(text)
+
+
+def test_power_script_gives_each_bus_its_width():
+    script = flow.power_script("activity.vcd", {"run": (0.5, 0.25), "state[1]": (0.5, 0.25), "state[0]": (0.25, 0.5)})
+    assert "read_vcd -scope leoslope_activity_tb/dut activity.vcd" in script
+    assert "    {run} {} 0 0.5 0.25" in script
+    assert "    {state[0]} {state} 2 0.25 0.5" in script
