@@ -686,16 +686,29 @@ Power
      - 17.9 uW
      - power bench, typical corner, extracted core
    * - sequencer at 4 MHz on VDDD (1.2 V)
-     - 27.8 uW
+     - 11.8 uW
      - flow bench, final netlist with its parasitics, typical Liberty (1.2 V, 25 C),
-       every input but CLK toggling once in ten clocks
+       switching activity of back-to-back long conversions on the RTL
    * - total
-     - 45.7 uW
+     - 29.7 uW
      -
 
-The specification's limit of 65 uW applies to the analog part. The logic's
-share is an estimate from OpenSTA's power report with the stated activity, of
-which the clock tree and the flip-flops take about 23 uW.
+The specification's limit of 65 uW applies to the analog part, and the
+sequencer has a row of its own at 15 uW. Its figure is OpenSTA's power report
+with the activity of four long conversions, each started on the clock after the
+last DONE, which tb/leoslope_activity_tb.sv writes as a VCD in Icarus. read_vcd
+annotates the ports and the clock gates' pins, and the RTL's registers reach the
+netlist through nets of the same name. The sequential cells take 6.8 uW of it
+and the clock tree 3.3 uW.
+
+Five of the kit's integrated clock gates (sg13g2_lgcp_1) run the idle registers'
+clocks only on the clocks that load them. The result with its flags and the
+LONG and ZERO settings get one clock a conversion, each setting's zero register
+one clock a stored zero, and the timer's clock stops while the sequencer is
+idle. The phase, its controls and the synchroniser stay on CLK. Without the
+gates the same activity gives 24.5 uW. OpenSTA times each gate's enable as a
+clock-gating check against the gate's CLK pin, with at least 199 ns of setup
+and 0.28 ns of hold slack at either Liberty corner.
 
 Drawn core
 ----------
@@ -753,7 +766,8 @@ Views
      - leoslope/model.py; its parameters at a corner in the run folder's model.json
      - ``signoff sim signoff/leoslope.toml model --corner typ``
    * - RTL
-     - rtl/leoslope_seq.sv, and rtl/leoslope_cosim.sv for d_cosim
+     - rtl/leoslope_seq.sv, rtl/sg13g2_lgcp_1.sv (the clock gate's function, for
+       simulation only), and rtl/leoslope_cosim.sv for d_cosim
      - ``make cosim`` builds the Verilator library for ngspice
    * - logic netlist and timing
      - build/flow/results/ihp-sg13g2/leoslope_seq/base/6_final.v

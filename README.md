@@ -229,8 +229,8 @@ Other views:
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
-| rtl/ | the sequencer and its d_cosim wrapper |
-| tb/ | the sequencer's self-checking testbench and its reset test, run in Icarus by leoslope/logic.py |
+| rtl/ | the sequencer, its d_cosim wrapper and a functional model of the kit's clock gate for Icarus and d_cosim |
+| tb/ | the sequencer's self-checking testbench and its reset test, run in Icarus by leoslope/logic.py, and the activity bench whose VCD gives the flow's power figure |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | benches/ | ngspice benches; the whole-channel ones are written by `tools/decks.py` |
 | leoslope/ | the model of one conversion and its block runs, the logic bench's driver, the sequencer's phase lengths, edge timing, the electrode-bias pick and the noise integration |
