@@ -236,3 +236,13 @@ def test_power_script_gives_each_bus_its_width():
     assert "read_vcd -scope leoslope_activity_tb/dut activity.vcd" in script
     assert "    {run} {} 0 0.5 0.25" in script
     assert "    {state[0]} {state} 2 0.25 0.5" in script
+
+
+def test_activity_bench_without_a_vcd_fails(tmp_path, monkeypatch):
+    bench = tmp_path / "silent_tb.sv"
+    bench.write_text('module silent_tb;\n    initial $display("ACTIVITY conversions = 4 clocks = 8874 result = 205");\n'
+                     'endmodule\n')
+    monkeypatch.setattr(flow, "ACTIVITY_BENCH", bench)
+    monkeypatch.setattr(flow, "ACTIVITY_SOURCES", [])
+    with pytest.raises(flow.FlowError, match="no VCD"):
+        flow.write_activity(tmp_path)
