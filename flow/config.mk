@@ -30,7 +30,8 @@ export FASTROUTE_TCL = $(LEOSLOPE_FLOW)/fastroute.tcl
 # fill without the platform's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# the sequencer instantiates the kit's clock gate, which the platform puts on
-# its don't-use list after this file is read, so the list is set here with
-# override, which the platform's later append cannot change
+# The sequencer instantiates the kit's clock gate, which the platform appends
+# to its don't-use list after this file is read. The list is therefore set here
+# with override, which that append cannot change, and repeats the platform's
+# other two entries.
 override export DONT_USE_CELLS = sg13g2_sighold sg13g2_dfrbp_2
