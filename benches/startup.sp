@@ -1,54 +1,83 @@
-supply ramp with the electrode discharged
+whole channel power-up with the electrode discharged, logic supply up and held at zero
 
 * supply and reference ramp together
 vdda vdda 0 pwl(0 0 10u {vdd})
-iref vdda iref_src pwl(0 0 10u 1u)
-rref iref_src iref 1k
-xsink iref nc_int nc_int 0 vdda ncas vdda 0 leo_sink
-xbias iref nbias pbias ncas pcas vdda 0 leo_bias
-vnc nc_int 0 1.0
+vddd vddd 0 {vddd}
+iref vdda irefp pwl(0 0 10u 1u)
+rirefp vdda irefp 10g
+cirefp irefp 0 2p
+rirefs irefp iref 100
+vvth vths 0 0.70
+rvth vths vth 1k
+vvrst vrsts 0 0.75
+rvrst vrsts vrst 1k
 
-* electrode, double layer discharged
+* electrode, double layer discharged; vcdl reads the double layer's current
 vsol sol 0 0.8
 rre sol re 1k
 rwe we el 2k
-cdl el sol 100n ic=0
+vcdl el elc 0
+cdl elc sol 100n ic=0
 isen el sol dc 100n
 
-xfe we re xf ng ng nd nbias pbias pcas vdda 0 leo_frontend
-xflt xf re 0 leo_filter
-
-* mirror, copy steered to the dummy node
-xmir nd int dum 0 vdda nbias ncas pcas vdda 0 leo_mirror
-vint int 0 0.75
-vdum dum 0 0.75
+* the sequencer is idle, so reset is asserted with the logic supply and the
+* copy and the sink stay on their dummy nodes; nothing counts clocks
+.include ../cells/leoslope_analog.spice
+xdut we re iref vth vrst rst inten dis cmp vdda vddd 0 leoslope_analog
+rrst vddd rst 2k
+rinten inten 0 2k
+rdis dis 0 2k
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save we re el ng nd
+save we re el vddd xdut.xfe.byp xdut.xf xdut.xfe.xr i(vcdl)
+set failed = 0
 
 * Power-up starts from zero on every node (uic). Nothing switches after the
-* ramp, so the step is bounded by tmax alone and
-* the 25 ms run stays near 1600 points.
-tran 10u 25m 0 20u uic
-let bias = v(we) - v(re)
-wrdata startup.txt bias
-let final = -1
-let late = 1
-meas tran final avg bias from=24m to=25m
-let error = abs(bias - final)
-meas tran late max error from=20m to=25m
-let settle = -1
-meas tran settle when error=1m fall=last
-if final gt 0 and settle gt 0 and late lt 1m
-  let settle_ms = 1e3 * settle
-  let final_bias_mv = 1e3 * final
-  print settle_ms final_bias_mv
-else
-  echo "startup: the bias did not settle within 20 ms"
+* bypass opens, so the step is bounded by tmax alone.
+let settle_worst = 0
+let error_worst = 0
+let open_latest = 0
+foreach held 0 1
+  if $held = 1
+    alter vddd dc=0
+  end
+  tran 10u 25m 0 20u uic
+  let bias = v(we) - v(re)
+  let final = -1
+  let late = 1
+  meas tran final avg bias from=24m to=25m
+  let error = abs(bias - final)
+  meas tran late max error from=20m to=25m
+  let settle = -1
+  meas tran settle when error=1m fall=last
+  let opened = -1
+  meas tran opened when v(xdut.xfe.byp)=1.5 rise=last
+  let we_error = 1
+  meas tran we_error find i(vcdl) at=20m
+  if $held = 0
+    wrdata startup.txt bias i(vcdl) v(xdut.xf) v(xdut.xfe.xr)
+  else
+    wrdata startup_held.txt bias i(vcdl)
+  end
+  if final le 0 or settle le 0 or late ge 1m or opened le 0
+    set failed = 1
+    echo "startup: with the logic supply held at zero ($held), the bias did not settle or the bypass did not open"
+  end
+  let settle_worst = max(settle_worst, settle)
+  let error_worst = max(error_worst, abs(we_error))
+  let open_latest = max(open_latest, opened)
+  let logic_peak = vecmax(v(vddd))
+  print settle final opened we_error logic_peak
 end
-meas tran we_peak max v(we)
+
+if $failed = 0
+  let settle_ms = 1e3 * settle_worst
+  let we_error_20ms_na = 1e9 * error_worst
+  let bypass_open_ms = 1e3 * open_latest
+  print settle_ms we_error_20ms_na bypass_open_ms
+end
 .endc
 .end

@@ -67,10 +67,11 @@ xrd rn rn vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbs xr byp xf xr sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xbd xf bypb xf xr sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* power-on delay, 0.5 pF lifted with vdda and drained by about 150 pA from the replica line
+* power-on delay, 0.5 pF lifted with vdda and drained by about 25 pA from the replica line,
+* so the bypass opens near 10 ms, after the electrode has charged
 * Once drained it stays low while vdda is up, so a later drift of xr never closes the bypass.
 xcd vdda dly vdda vdda sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xq dly rn vss vss sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xq dly rn vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * delay inverters, the first long so that the slow ramp through its threshold draws little
 xi1n dn dly vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -137,10 +138,10 @@ xnb7 ob we sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xnb8 ob we sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * output mirror for the tails' difference, long so that oa sits above sn
-xdm1 oa oa dm vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdm2 dm oa vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmm1 ob oa mm vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmm2 mm oa vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdm1 oa oa dm vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdm2 dm oa vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmm1 ob oa mm vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmm2 mm oa vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * dominant pole on ob
 xcc1 vss ob vss vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
