@@ -13,27 +13,38 @@ CACHE = ROOT / "build" / "pcells"
 OUT = ROOT / "build" / "gds"
 CELLS = {}
 
-# placement by instance name, section by section from the left. "dummy:NAME"
-# is a copy of NAME with every terminal on its bulk net and "tap" a tap column.
-# Devices that no pattern names go at the end of the last section of their kind.
+# placement by instance name: rows from the top, each a list of sections from
+# the left. "dummy:PATTERN" is a copy of the first match with every terminal on
+# its bulk net, "tap" a tap column, and a pair of patterns is interleaved ABBA.
+# Devices that no pattern names go at the end of the last section of their kind
+# and bulk.
 ROWS = {
     "leo_mirror": [
-        ("nmos", ["xk1", "xk2", "xk3", "xk4", "xkc"]),
-        ("pmos", ["dummy:xma1", "xma1", "xmb1", "xca", "tap", "xcb", "xmb2", "xma2", "dummy:xma1"]),
-        ("nmos", ["xd4n", "xd3n", "xd2n", "xd1n", "xsdn", "xsin"]),
-        ("pmos", ["xsip", "xsdp", "xd1p", "xd2p", "xd3p", "xd4p"]),
+        [("pmos", ["dummy:xma1", "xma1", "xmb1", "xca", "tap", "xcb", "xmb2", "xma2", "dummy:xma1"])],
+        [("nmos", ["xd4n", "xd3n", "xd2n", "xd1n", "xsdn", "xsin"]),
+         ("pmos", ["xsip", "xsdp", "xd1p", "xd2p", "xd3p", "xd4p"])],
+        [("nmos", ["xk1", "xk2", "xk3", "xk4", "xkc"])],
     ],
     "leo_sink": [
-        ("nmos", ["dummy:xd1", "xd1", "xs1", "xs2", "xd2", "xd3", "xs3", "dummy:xd1",
-                  "xcr", "xco", "xsdn", "xsin"]),
-        ("pmos", ["xsip", "xsdp", "xiop", "xibp", "xdop", "xdbp"]),
-        ("nmos", ["xdbn", "xdon", "xibn", "xion"]),
+        [("nmos", ["dummy:xd1", "xd1", "xs1", "xs2", "xd2", "xd3", "xs3", "dummy:xd1"])],
+        [("nmos", ["xcr", "xco", "xsdn", "xsin"]),
+         ("pmos", ["xsip", "xsdp", "xiop", "xibp", "xdop", "xdbp"])],
+        [("nmos", ["xdbn", "xdon", "xibn", "xion"])],
     ],
     "leo_frontend": [
-        ("pmos", ["xs1*", "xs2*", "xc1", "xc2", "xl*"]),
-        ("nmos", ["xd1", "xd2", "xm1", "xm2", "xt*", "xmi", "xk*"]),
+        [("pmos", ["xtp*", "xfs", "xs2*", "xc2", "xc1", "xs1*"])],
+        [("nmos", ["xrd", "xrm", "xrn", "xq", "xi*n"]), ("pmos", ["xi*p", "xcd", "xrs*"])],
+        [("pmos", ["xrr", "xrf", "xrw", "xbd", "xbs"]), ("pmos", ["xrv"]),
+         ("pmos", ["dummy:xpa*", ("xpa*", "xpb*"), "dummy:xpa*"]), ("pmos", ["xfo"])],
+        [("nmos", ["xd2"]), ("nmos", ["dummy:xna*", ("xna*", "xnb*"), "dummy:xna*"]), ("nmos", ["xmi"])],
+        [("nmos", ["xtn*", "xdm*", "xmm*", "xcc*"])],
+        [("nmos", ["xd1", "xk*"])],
     ],
 }
+
+# high-impedance nets, kept off the lanes and strap tracks next to switching ones
+QUIET = {"leo_frontend": {"xf"}}
+SWITCHING = {"leo_frontend": {"byp", "bypb", "dly", "dn"}}
 
 MODELS = {"sg13_hv_pmos": ("pmos", "pmosHV", "phv"), "sg13_hv_nmos": ("nmos", "nmosHV", "nhv")}
 TAPS = {"pmos": ("ntap1", "ntap"), "nmos": ("ptap1", "ptap")}
@@ -48,11 +59,16 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 
 DEVICE_GAP = 1.2
 SECTION_GAP = 3.0
+WELL_GAP = 4.0
+ROW_SPACE = 4.5
+ROW_CLEAR = 1.0
 LANE_BASE = 1.4
 LANE_PITCH = 0.9
 LANE_WIDTH = 0.3
@@ -67,6 +83,9 @@ GATE_TOP = 0.18 + GATE_REACH
 NWELL_MARGIN = 0.72
 OXIDE_MARGIN = 1.0
 TAP_REACH = 18.0
+STRAP_PITCH = 0.8
+STRAP_WIDTH = 0.3
+QUIET_SPACE = 3.0
 
 
 def microns(text):
@@ -146,63 +165,138 @@ def bbox(cell, layer):
             max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
 
 
-def order_row(name, devices):
-    sections = []
+def mos_cell(device):
+    _, generator, prefix = MODELS[device["model"]]
+    return device_cell(generator, prefix, device["w"], device["l"], ["ng=1"])
+
+
+def activ_width(device):
+    x0, _, x1, _ = bbox(mos_cell(device), ACTIV)
+    return x1 - x0
+
+
+def interleave(first, second):
+    order = []
+    for index in range(len(first) + len(second)):
+        pick = first if "ABBA"[index % 4] == "A" else second
+        order.append((pick or first or second).pop(0))
+    return order
+
+
+def order_rows(name, devices):
+    rows = []
     placed = set()
-    for kind, patterns in ROWS[name]:
-        members = [d for d in devices if MODELS[d["model"]][0] == kind]
+    for row_patterns in ROWS[name]:
         row = []
-        for pattern in patterns:
-            if pattern == "tap":
-                row.append(None)
-            elif pattern.startswith("dummy:"):
-                source = next(d for d in members if d["name"] == pattern[6:])
-                row.append(dict(source, name="dummy", nets=[source["nets"][3]] * 4))
-            else:
-                for device in members:
-                    if device["name"] not in placed and fnmatch.fnmatchcase(device["name"], pattern):
-                        row.append(device)
-                        placed.add(device["name"])
-        sections.append([kind, row])
+        for kind, patterns in row_patterns:
+            members = [d for d in devices if MODELS[d["model"]][0] == kind]
+
+            def take(pattern):
+                found = [d for d in members
+                         if d["name"] not in placed and fnmatch.fnmatchcase(d["name"], pattern)]
+                placed.update(d["name"] for d in found)
+                return found
+
+            items = []
+            for pattern in patterns:
+                if pattern == "tap":
+                    items.append(None)
+                elif isinstance(pattern, tuple):
+                    items += interleave(*map(take, pattern))
+                elif pattern.startswith("dummy:"):
+                    source = next(d for d in members if fnmatch.fnmatchcase(d["name"], pattern[6:]))
+                    items.append(dict(source, name="dummy", nets=[source["nets"][3]] * 4))
+                else:
+                    items += take(pattern)
+            row.append([kind, items, any(isinstance(p, tuple) for p in patterns)])
+        rows.append(row)
+
+    sections = [section for row in rows for section in row]
     for device in devices:
-        if device["name"] not in placed:
-            kind = MODELS[device["model"]][0]
-            row = next((r for k, r in reversed(sections) if k == kind), None)
-            if row is None:
-                row = []
-                sections.append([kind, row])
-            row.append(device)
-    bulk = {MODELS[d["model"]][0]: d["nets"][3] for d in devices}
-    return [(kind, bulk[kind], row) for kind, row in sections if any(row)]
+        if device["name"] in placed:
+            continue
+        kind, bulk = MODELS[device["model"]][0], device["nets"][3]
+        home = next((items for k, items, _ in reversed(sections)
+                     if k == kind and {d["nets"][3] for d in items if d} == {bulk}), None)
+        if home is None:
+            home = []
+            rows[-1].append([kind, home, False])
+            sections.append(rows[-1][-1])
+        home.append(device)
+
+    ordered = []
+    for row in rows:
+        drawn = []
+        for kind, items, matched in row:
+            bulks = {d["nets"][3] for d in items if d}
+            if len(bulks) > 1:
+                raise SystemExit(f"{name}: one section holds bulk nets {sorted(bulks)}")
+            if bulks:
+                drawn.append((kind, bulks.pop(), items, matched))
+        if drawn:
+            ordered.append(drawn)
+    return ordered
 
 
-def draw(name):
-    ports, devices = read_subckt(name)
-    top = gdstk.Cell(name)
+def tap_groups(items, reach):
+    # tap columns at mirrored places, so that a matched group sees the same
+    # surroundings on both sides of its centre
+    count = len(items)
+    groups = -(-count // reach)
+    while True:
+        base, extra = divmod(count, groups)
+        if groups % 2 or extra % 2 == 0:
+            break
+        groups += 1
+    sizes = [base] * groups
+    middle = groups // 2
+    if extra % 2:
+        sizes[middle] += 1
+    for step in range(extra // 2):
+        sizes[middle - 1 - step] += 1
+        sizes[groups - middle + step] += 1
+    spaced, start = [], 0
+    for size in sizes:
+        spaced += ([None] if spaced else []) + items[start:start + size]
+        start += size
+    return spaced
+
+
+def draw_row(name, sections):
+    cell = gdstk.Cell(name)
     terminals = []
+    depth = 0.0
     x = 0.0
 
     def rect(layer, x0, y0, x1, y1):
-        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def square(layer, cx, cy, half):
         rect(layer, cx - half, cy - half, cx + half, cy + half)
 
-    def place(cell):
+    def place(device_cell):
         nonlocal x
-        x0, _, x1, y1 = bbox(cell, ACTIV)
+        x0, _, x1, y1 = bbox(device_cell, ACTIV)
         dx, dy = x - x0, -y1
-        top.add(gdstk.Reference(cell, (dx, dy)))
+        cell.add(gdstk.Reference(device_cell, (dx, dy)))
         x += x1 - x0 + DEVICE_GAP
         return dx, dy
 
-    for number, (kind, bulk, row) in enumerate(order_row(name, devices)):
-        if number:
-            x += SECTION_GAP - DEVICE_GAP
+    previous = None
+    for kind, bulk, items, matched in sections:
+        # wells of different nets need NW.b1 and NBL.c apart
+        if previous:
+            gap = WELL_GAP if kind == "pmos" == previous[0] and bulk != previous[1] else SECTION_GAP
+            x += gap - DEVICE_GAP
+        previous = kind, bulk
         start = x
-        height = max(max(d["w"] for d in row if d), 1.0)
+        height = max(max(d["w"] for d in items if d), 1.0)
+        depth = max(depth, height)
         tap_cell = device_cell(*TAPS[kind], 1.0, height)
         last_tap = None
+        if matched:
+            widest = max(activ_width(d) for d in items if d)
+            items = tap_groups(items, max(1, int(TAP_REACH // (widest + DEVICE_GAP))))
 
         def tap():
             nonlocal last_tap
@@ -214,20 +308,18 @@ def draw(name):
         # latch-up rules want every diffusion within 20 um of a tap, so a tap
         # column goes in wherever the next device would end further away
         tap()
-        for device in row:
+        for device in items:
             if device is None:
                 tap()
                 continue
-            _, generator, prefix = MODELS[device["model"]]
-            cell = device_cell(generator, prefix, device["w"], device["l"], ["ng=1"])
-            x0, _, x1, _ = bbox(cell, ACTIV)
-            if x + x1 - x0 - last_tap > TAP_REACH:
+            shape = mos_cell(device)
+            if x + activ_width(device) - last_tap > TAP_REACH:
                 tap()
-            dx, dy = place(cell)
+            dx, dy = place(shape)
             drain, gate, source, _ = device["nets"]
 
             # source and drain strips, via at the top end
-            strips = sorted((p.bounding_box() for p in cell.polygons
+            strips = sorted((p.bounding_box() for p in shape.polygons
                              if (p.layer, p.datatype) == METAL1), key=lambda b: b[0][0])
             for net, strip in ((drain, strips[0]), (source, strips[-1])):
                 cx = (strip[0][0] + strip[1][0]) / 2 + dx
@@ -236,7 +328,7 @@ def draw(name):
                 terminals.append((net, cx, top_y - 0.195))
 
             # gate contact on a poly extension past the gate end
-            g0, _, g1, g3 = bbox(cell, GATPOLY)
+            g0, _, g1, g3 = bbox(shape, GATPOLY)
             gx, gy = (g0 + g1) / 2 + dx, g3 + dy
             rect(GATPOLY, g0 + dx, gy - 0.1, g1 + dx, gy + GATE_REACH)
             square(CONT, gx, gy + 0.28, 0.08)
@@ -247,41 +339,132 @@ def draw(name):
         if kind == "pmos":
             rect(NWELL, start - NWELL_MARGIN, -height - NWELL_MARGIN,
                  x - DEVICE_GAP + NWELL_MARGIN, GATE_TOP + NWELL_MARGIN)
+    return cell, depth, terminals
+
+
+def pack_lanes(spans, quiet, clash):
+    lanes, assigned = [], {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] not in quiet, item[1][0])):
+        low, high = low - LANE_END, max(high + LANE_END, low + LANE_LENGTH)
+        index = 0
+        while True:
+            if index == len(lanes):
+                lanes.append([])
+            beside = [piece for i in (index - 1, index + 1) if 0 <= i < len(lanes) for piece in lanes[i]]
+            if not any(low <= end + LANE_GAP and begin <= high + LANE_GAP
+                       for begin, end, _ in lanes[index]) and \
+               not any(clash(net, other) and low <= end + QUIET_SPACE and begin <= high + QUIET_SPACE
+                       for begin, end, other in beside):
+                break
+            index += 1
+        lanes[index].append((low, high, net))
+        assigned[net] = (index, low, high)
+    return assigned, len(lanes)
+
+
+def draw(name):
+    ports, devices = read_subckt(name)
+    quiet, switching = QUIET.get(name, set()), SWITCHING.get(name, set())
+
+    def clash(first, second):
+        return {first, second} & quiet and {first, second} & switching
+
+    top = gdstk.Cell(name)
+    rows = [draw_row(f"{name}_row{number}", sections)
+            for number, sections in enumerate(order_rows(name, devices))]
+
+    def rect(layer, x0, y0, x1, y1):
+        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(layer, cx, cy, half):
+        rect(layer, cx - half, cy - half, cx + half, cy + half)
+
+    # where each net has terminals, row by row
+    where = {}
+    for number, (_, _, terminals) in enumerate(rows):
+        for net, tx, _ in terminals:
+            where.setdefault(net, {}).setdefault(number, []).append(tx)
+    # a port that no device uses still gets its own labelled piece of lane
+    for port in ports:
+        where.setdefault(port, {0: [0.0]})
+
+    # metal4 straps join a net's lanes in consecutive rows, each on the free
+    # track nearest the middle of the part that both lanes already cover
+    width = max(cell.bounding_box()[1][0] for cell, _, _ in rows)
+    links = []
+    for net, rows_present in where.items():
+        numbers = sorted(rows_present)
+        for first, last in zip(numbers, numbers[1:]):
+            low = max(min(rows_present[first]), min(rows_present[last]))
+            high = min(max(rows_present[first]), max(rows_present[last]))
+            links.append((net, first, last, (low + high) / 2))
+    straps = []
+    for net, first, last, middle in sorted(links, key=lambda link: (link[0] not in quiet, link[1] - link[2], link)):
+        wanted = round(middle / STRAP_PITCH)
+        for step in range(2 * round(width / STRAP_PITCH) + 2):
+            track = (wanted + (step + 1) // 2 * (1 if step % 2 else -1)) * STRAP_PITCH
+            if not 0 <= track <= width:
+                continue
+            if all(abs(track - other_track) >= (QUIET_SPACE if clash(net, other) else STRAP_PITCH) - 1e-6
+                   for other, other_first, other_last, other_track in straps
+                   if other != net and other_first <= last and first <= other_last):
+                break
+        else:
+            raise SystemExit(f"{name}: no free strap track for {net}")
+        straps.append((net, first, last, track))
+
+    # lanes row by row, nets sharing a lane where they do not overlap
+    lanes = []
+    for number in range(len(rows)):
+        spans = {}
+        for net, rows_present in where.items():
+            if number in rows_present:
+                xs = rows_present[number] + [track for other, first, last, track in straps
+                                             if other == net and number in (first, last)]
+                spans[net] = (min(xs), max(xs))
+        lanes.append(pack_lanes(spans, quiet, clash))
+
+    # rows from the top, each with its channel of lanes above it
+    tops = []
+    y = 0.0
+    for number, (cell, depth, _) in enumerate(rows):
+        if number:
+            channel = LANE_BASE + (lanes[number][1] - 1) * LANE_PITCH + LANE_WIDTH / 2
+            y -= rows[number - 1][1] + max(ROW_SPACE, channel + ROW_CLEAR)
+        tops.append(y)
+        top.add(gdstk.Reference(cell, (0, y)))
 
     # one thick-oxide marker over every device and tap
     (bx0, by0), (bx1, _) = top.bounding_box()
     rect(THICK_OXIDE, bx0 - OXIDE_MARGIN, by0 - OXIDE_MARGIN, bx1 + OXIDE_MARGIN,
          GATE_TOP + OXIDE_MARGIN)
 
-    # lanes by left edge, nets sharing a lane where they do not overlap
-    spans = {}
-    for net, tx, _ in terminals:
-        low, high = spans.get(net, (tx, tx))
-        spans[net] = (min(low, tx), max(high, tx))
-    # a port that no device uses still gets its own labelled piece of lane
-    for port in ports:
-        spans.setdefault(port, (0.0, 0.0))
-    lane_ends, lanes = [], {}
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-        low, high = low - LANE_END, max(high + LANE_END, low + LANE_LENGTH)
-        free = [i for i, end in enumerate(lane_ends) if end + LANE_GAP < low]
-        lane = free[0] if free else len(lane_ends)
-        if lane == len(lane_ends):
-            lane_ends.append(high)
-        lane_ends[lane] = high
-        y = lanes[net] = LANE_BASE + lane * LANE_PITCH
-        rect(METAL3, low, y - LANE_WIDTH / 2, high, y + LANE_WIDTH / 2)
-        if net in ports:
-            rect(METAL3_PIN, low, y - LANE_WIDTH / 2, high, y + LANE_WIDTH / 2)
-            top.add(gdstk.Label(net, (low + LANE_END, y), layer=METAL3_TEXT[0],
-                                texttype=METAL3_TEXT[1]))
+    labelled = set()
+    lane_y = {}
+    for number, (assigned, _) in enumerate(lanes):
+        for net, (index, low, high) in assigned.items():
+            y = lane_y[net, number] = tops[number] + LANE_BASE + index * LANE_PITCH
+            rect(METAL3, low, y - LANE_WIDTH / 2, high, y + LANE_WIDTH / 2)
+            if net in ports and net not in labelled:
+                labelled.add(net)
+                rect(METAL3_PIN, low, y - LANE_WIDTH / 2, high, y + LANE_WIDTH / 2)
+                top.add(gdstk.Label(net, (low + LANE_END, y), layer=METAL3_TEXT[0],
+                                    texttype=METAL3_TEXT[1]))
 
     # metal2 stubs up to the lanes
-    for net, tx, ty in terminals:
-        y = lanes[net]
-        square(VIA1, tx, ty, VIA_SIZE / 2)
-        rect(METAL2, tx - STUB_WIDTH / 2, ty - VIA_END, tx + STUB_WIDTH / 2, y + VIA_END)
-        square(VIA2, tx, y, VIA_SIZE / 2)
+    for number, (_, _, terminals) in enumerate(rows):
+        for net, tx, ty in terminals:
+            ty += tops[number]
+            y = lane_y[net, number]
+            square(VIA1, tx, ty, VIA_SIZE / 2)
+            rect(METAL2, tx - STUB_WIDTH / 2, ty - VIA_END, tx + STUB_WIDTH / 2, y + VIA_END)
+            square(VIA2, tx, y, VIA_SIZE / 2)
+
+    for net, first, last, track in straps:
+        low, high = lane_y[net, last], lane_y[net, first]
+        rect(METAL4, track - STRAP_WIDTH / 2, low - VIA_END, track + STRAP_WIDTH / 2, high + VIA_END)
+        square(VIA3, track, low, VIA_SIZE / 2)
+        square(VIA3, track, high, VIA_SIZE / 2)
 
     top.flatten()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -289,7 +472,7 @@ def draw(name):
     OUT.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(OUT / f"{name}.gds"))
     (bx0, by0), (bx1, by1) = top.bounding_box()
-    print(f"build/gds/{name}.gds: {len(devices)} devices, {len(lane_ends)} lanes, "
+    print(f"build/gds/{name}.gds: {len(devices)} devices, {len(rows)} rows, {len(straps)} straps, "
           f"{bx1 - bx0:.1f} x {by1 - by0:.1f} um")
 
 
