@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 WIDTH = 1600
-SHOWN = {1, 5, 8, 10, 30, 31}
+SHOWN = {1, 5, 8, 10, 30, 31, 50}
 
 
 def add_text(path, key, text):
