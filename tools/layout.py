@@ -37,8 +37,8 @@ ROWS = {
         [("pmos", ["xrr", "xrf", "xrw", "xbd", "xbs"]), ("pmos", ["xrv"]),
          ("pmos", ["dummy:xpa*", ("xpa*", "xpb*"), "dummy:xpa*"]), ("pmos", ["xfo"])],
         [("nmos", ["xd2"]), ("nmos", ["dummy:xna*", ("xna*", "xnb*"), "dummy:xna*"]), ("nmos", ["xmi"])],
-        [("nmos", ["xtn*", "xdm*", "xmm*", "xcc*"])],
-        [("nmos", ["xd1", "xk*"])],
+        [("nmos", ["xd1", "xtn*", "xdm*", "xmm*", "xcc*"])],
+        [("nmos", ["xk*"])],
     ],
 }
 
