@@ -714,10 +714,17 @@ Drawn core
 ----------
 
 The input stage, the mirror and the discharge sink are drawn by tools/layout.py
-from the kit's PCells, each as one row of devices with a Metal3 lane for each
-net above it. Sizes are read from the schematics in cells/, so a drawn block and
-its schematic cannot drift apart. Each passes DRC with no error and LVS with a
-match, in signoff/leo_frontend.toml, leo_mirror.toml and leo_sink.toml.
+from the kit's PCells, each as stacked rows of devices with a channel of Metal3
+lanes above every row and Metal4 straps between the rows. Every PMOS bulk net
+has an NWell and ntaps of its own. Sizes are read from the schematics in cells/,
+so a drawn block and its schematic cannot drift apart. Each passes DRC with no
+error and LVS with a match, in signoff/leo_frontend.toml, leo_mirror.toml and
+leo_sink.toml.
+
+The filter node xf sits near 1e11 ohm, so it takes the lowest lane of both
+input-pair rows, and the pseudo-resistor and bypass switch are placed at the end
+of the PMOS pair's row. No lane or strap of the switching nets (byp, bypb, dly
+and dn) runs beside it.
 
 .. list-table::
    :header-rows: 1
@@ -727,20 +734,22 @@ match, in signoff/leo_frontend.toml, leo_mirror.toml and leo_sink.toml.
      - Size
      - Matching
    * - leo_frontend
-     - 416.6 × 47.2 um
-     - D1 beside D2, the Id source and 2·Id sink strings side by side in one
-       orientation
+     - 247.6 × 154.4 um
+     - PMOS and NMOS input pairs each common-centroid (ABBA) with dummies at
+       the row ends and tap columns at mirrored places, D1 in the row under
+       D2, the Id source and 2·Id sink strings side by side, the output mirror
+       side by side in one orientation
    * - leo_mirror
-     - 216.5 × 24.3 um
+     - 94.7 × 44.9 um
      - input and output sides common-centroid (ABBA) with dummies at the row
        ends, cancel sink string in one orientation
    * - leo_sink
-     - 253.6 × 29.0 um
+     - 115.7 × 49.4 um
      - reference and output sides interdigitated with dummies at the row ends
 
-.. figure:: figures/leo_mirror.png
+.. figure:: figures/leo_frontend.png
 
-   Figure 6. leo_mirror as drawn (``make layout-png``). leo_frontend.png and
+   Figure 6. leo_frontend as drawn (``make layout-png``). leo_mirror.png and
    leo_sink.png show the other two blocks.
 
 Views

@@ -74,8 +74,8 @@ Rows of the specification, from `signoff run signoff/leoslope.toml`:
 | setup and hold slack, fast Liberty, 5% derate | at least 0 | 199.0 ns and 0.093 ns | stock flow |
 
 The same rows of the extracted front end alone, from `signoff run
-signoff/leo_frontend.toml` (DRC clean, LVS matched): electrode bias 196.7 to
-212.1 mV and bias change at most 0.10 mV over the three corners. The other two
+signoff/leo_frontend.toml` (DRC clean, LVS matched): electrode bias 190.4 to
+208.4 mV and bias change at most 0.56 mV over the three corners. The other two
 drawn blocks each carry one row of their own: the mirror's incremental copy
 error at 10, 100 and 750 nA with INT from 0.75 to 2.3 V is at most 0.053%, and
 the sink's current against IREF over the same range is within 0.050% (limit
@@ -141,15 +141,21 @@ project's own note on signoff's row label.
 
 ## Drawn core
 
-tools/layout.py draws each block as one row of the kit's PCells, with one Metal3
-lane a net above it, tap columns within 20 um of every device, and one
-thick-oxide marker over the block. Sizes are read from cells/*.spice.
+tools/layout.py draws each block as stacked rows of the kit's PCells. Each row
+has a channel of Metal3 lanes above it, one lane a net, and Metal4 straps join a
+net's lanes in different rows. Tap columns keep every device within 20 um of a
+tap, each PMOS bulk net (vdda, and in the front end sp, xr, we and ng) has an
+NWell and ntaps of its own, and one thick-oxide marker covers the block. Sizes
+are read from cells/*.spice and devices are placed by instance-name patterns, so
+a change of size or of the number of parallel devices needs no edit of the
+script. In the front end, xf takes the lowest lane in both input-pair rows, and
+no lane or strap of byp, bypb, dly or dn runs beside it.
 
 | Block | Size | Matching |
 |---|---|---|
-| leo_frontend | 416.6 × 47.2 um | D1 beside D2, the Id source and 2·Id sink strings side by side in one orientation |
-| leo_mirror | 216.5 × 24.3 um | input and output sides common-centroid (ABBA) with dummies at the row ends, cancel sink string in one orientation |
-| leo_sink | 253.6 × 29.0 um | reference and output sides interdigitated with dummies at the row ends |
+| leo_frontend | 247.6 × 154.4 um | PMOS and NMOS input pairs each common-centroid (ABBA) with dummies at the row ends and tap columns at mirrored places, D1 in the row under D2, the Id source and 2·Id sink strings side by side, the output mirror side by side in one orientation |
+| leo_mirror | 94.7 × 44.9 um | input and output sides common-centroid (ABBA) with dummies at the row ends, cancel sink string in one orientation |
+| leo_sink | 115.7 × 49.4 um | reference and output sides interdigitated with dummies at the row ends |
 
 Pictures of the three blocks are in doc/figures/, made by `make layout-png`.
 
