@@ -28,10 +28,15 @@ xfull fbf dumf vdda follower_load copy=970n dis={vdd}
 vinjf fbf dumf dc 0 ac 1
 iinjf 0 dumf dc 0 ac 0
 
-* start near the working point, because a cold operating point at the slow
-* corner does not converge
-.nodeset v(dumz)=0.62 v(dumf)=0.85 v(xzero.iref)=0.9 v(xfull.iref)=0.9
-+ v(xzero.nbias)=0.78 v(xfull.nbias)=0.78 v(xzero.nd)=2.0 v(xfull.nd)=2.0
+* start at the working point, because a cold operating point at the slow
+* corner does not converge and the transient fallback may stop short of it;
+* lines on the pmos side follow the supply
+.nodeset v(dumz)=0.62 v(dumf)=0.85 v(xzero.xsink.drain)=0.62 v(xfull.xsink.drain)=1.5
++ v(xzero.xmir.out)=0.62 v(xfull.xmir.out)=0.85 v(xzero.nd)={vdd - 0.92} v(xfull.nd)={vdd - 1.26}
++ v(xzero.xint.f1)=0.6 v(xfull.xint.f1)=0.79 v(xzero.xint.tail)=1.91 v(xfull.xint.tail)=2.0
++ v(xzero.iref)=0.86 v(xfull.iref)=0.86 v(xzero.nbias)=0.76 v(xfull.nbias)=0.76
++ v(xzero.ncas)=0.99 v(xfull.ncas)=0.99 v(xzero.pbias)={vdd - 0.89} v(xfull.pbias)={vdd - 0.89}
++ v(xzero.pcas)={vdd - 1.21} v(xfull.pcas)={vdd - 1.21}
 .control
 set num_threads=1
 set failed = 0
@@ -44,6 +49,22 @@ if abs(offset_zero) gt 0.2 or abs(offset_full) gt 0.2
 end
 set offset_zero = "$&offset_zero"
 set offset_full = "$&offset_full"
+
+* dc solution
+* A point left by ngspice's transient fallback can still be moving, and the ac
+* rows would then be read there. Only a dc solution holds still through 10 us of
+* transient started from it.
+tran 10n 10u
+let drift = vecmax(abs(v(dumz) - op1.v(dumz))) + vecmax(abs(v(dumf) - op1.v(dumf)))
+let drift = drift + vecmax(abs(v(xzero.nbias) - op1.v(xzero.nbias)))
+let drift = drift + vecmax(abs(v(xzero.pbias) - op1.v(xzero.pbias)))
+let drift = drift + vecmax(abs(v(xzero.nd) - op1.v(xzero.nd)))
+let drift = drift + vecmax(abs(v(xfull.nd) - op1.v(xfull.nd)))
+let op_drift_uv = 1e6 * drift
+print op_drift_uv
+if op_drift_uv gt 10
+  set failed = 1
+end
 
 * T = (Tv Ti - 1) / (Tv + Ti + 2) from one run with the voltages injected and
 * one with the currents injected; the ac plots read back as ac1 and ac2
@@ -89,7 +110,7 @@ if $failed = 0
   let dum_offset_full_mv = 1e3 * $offset_full
   print pm_zero_deg pm_full_deg crossover_zero_mhz crossover_full_mhz dum_offset_zero_mv dum_offset_full_mv
 else
-  echo "follower_ac: no operating point near vrst or no crossover"
+  echo "follower_ac: no dc operating point near vrst, or no crossover"
 end
 .endc
 .end

@@ -215,3 +215,32 @@ drawn core.
        fault is a connection slip in a block that stays schematic
      - the ``d2_width`` fault entry, whose build step redraws leo_frontend, and
        the ``reset_bulk`` entry in leo_integrator, caught by the ``inl`` row
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed channel, with the core drawn and extracted, the model, the
+sequencer's bench and flow and the datasheet, was read from a clean CI run by a
+reviewer with no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 25
+     - follower_ac's operating point at the slow corner converged only through
+       ngspice's transient fallback, so the follower's phase margins could be
+       read at a point that is no DC solution.
+     - moderate
+     - node estimates on DUM, the bias lines, the mirror's input and output, the
+       sink's drain and the follower's own nodes, the pmos side's relative to
+       the supply; no figure unless the operating point holds still (at most
+       10 uV) through 10 us of transient started from it
+     - rows ``follower_pm_zero`` and ``follower_pm_full``, with no fallback and
+       no failed gmin stepping in the run logs at typ, slow, fast and the nine
+       crossings on the schematics (records, crossings)

@@ -113,6 +113,8 @@ Operating point that falls back to a transient one
    ngspice replaces a failed operating point by a transient one without an error.
    The front-end benches check that exactly Is flows through the electrode's
    2 kohm, which only a DC solution does, and print no figure otherwise.
+   follower_ac, which has no such current, prints no figure unless its operating
+   point holds still through 10 us of transient started from it.
 
 Discharge start looked for after the integration end
    The sink switch and the steering switch change on the same clock edge, and the

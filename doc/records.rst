@@ -352,9 +352,18 @@ met at every crossing (``SIGNOFF PASS crossings``, 16 of 16 rows).
      - 0.89, 0.92
 
 The comparator's delay from full scale lies within 0.2 ns of its delay from the
-zero-input level at every crossing. The follower's first operating point at ss,
-0 C, 3.0 V with bcs passives converged only through ngspice's transient
-fallback, and the ac analyses then found their own operating point directly.
+zero-input level at every crossing. In this run the follower's first operating
+point at ss, 0 C, 3.0 V with bcs passives converged only through ngspice's
+transient fallback, and the ac analyses then found their own operating point
+directly. follower_ac now starts from node estimates on DUM, the bias lines, the
+mirror's input and output, the sink's drain and the follower's own nodes, and it
+prints no figure unless its operating point holds still through 10 us of
+transient. Run again at the nine crossings on the drawn blocks' schematics
+(``signoff sim runs/crossings.toml follower_ac --corner NAME --schematic``), its
+operating point converged without the fallback at every one, with phase margins
+of 72.8 to 74.4 deg at zero input and 73.1 to 74.5 deg with the full copy. The
+follower's figures in the table above are from the extracted core, which was
+not run again.
 
 The first run of the crossings was made on the schematic, before the drawn
 core's extraction and the fixes below, and failed in three benches. None of the
