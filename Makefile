@@ -26,8 +26,12 @@ gmid: build/gmid/nmos_tt.csv
 build/gmid/nmos_tt.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py
 
+# what a simulation through a configuration reads: the sequencer's d_cosim
+# library and the drawn core's GDS, whatever signoff extracts from it
+SIMULATION_INPUTS := $(COSIM_LIB) $(LAYOUT_GDS)
+
 # one conversion at the typical corner
-conversion: setup cosim
+conversion: setup $(SIMULATION_INPUTS)
 	$(SIGNOFF) sim $(CONFIG) function --corner typ
 
 test: all pytest signoff pending
@@ -36,7 +40,7 @@ pytest: cosim
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs whole even when an earlier one fails
-signoff: cosim layout
+signoff: $(SIMULATION_INPUTS)
 	@failed=""; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		$(SIGNOFF) run $$config | tee build/signoff-$$name.log; \
@@ -49,16 +53,16 @@ pending:
 	@cat signoff/pending
 
 # low_current at typical with every tolerance ten times tighter
-tolerance: cosim
+tolerance: $(SIMULATION_INPUTS)
 	$(SIGNOFF) sim runs/tolerance.toml low_current --corner typ --out build/runs/tolerance
 
 # long-setting conversion at 150 nA, which must set OVR
-overrange-long: cosim
+overrange-long: $(SIMULATION_INPUTS)
 	$(SIGNOFF) sim runs/records.toml overrange_long --corner typ --out build/runs/overrange_long
 
 clean:
 	rm -rf build
 
 # long-setting conversion at 400 nA at the slow corner, INT at the mirror's ceiling
-ceiling: cosim
+ceiling: $(SIMULATION_INPUTS)
 	$(SIGNOFF) sim runs/records.toml ceiling_long --corner slow --out build/runs/ceiling_long

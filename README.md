@@ -192,6 +192,9 @@ One conversion at the typical corner, which prints its result:
 
     make conversion
 
+It first builds what its configuration reads, the sequencer's d_cosim library
+and the drawn core's GDS, and so does every other target that simulates.
+
 All the tests, as CI runs them:
 
     make test
@@ -200,7 +203,8 @@ All the tests, as CI runs them:
 source, runs pytest, runs `signoff run` whole on each configuration in signoff/
 (leo_frontend, leo_mirror and leo_sink, each of kind analog with DRC, LVS and
 extraction, then the whole channel in leoslope) and prints `signoff/pending`.
-`.ci/run` installs the packages first and then calls `make test`.
+`.ci/run` installs the packages first and then runs the two commands above in a
+clean tree, `make conversion` and then `make test`.
 
 Longer runs whose results are recorded in `doc/records.rst`:
 
