@@ -241,6 +241,9 @@ reviewer with no part in it.
        sink's drain and the follower's own nodes, the pmos side's relative to
        the supply; no figure unless the operating point holds still (at most
        10 uV) through 10 us of transient started from it
-     - rows ``follower_pm_zero`` and ``follower_pm_full``, with no fallback and
-       no failed gmin stepping in the run logs at typ, slow, fast and the nine
-       crossings on the schematics (records, crossings)
+     - rows ``follower_pm_zero`` and ``follower_pm_full`` with no fallback and
+       no failed gmin stepping in the run logs: 75.4, 75.5 and 75.3 deg at zero
+       input and 77.5, 77.7 and 77.4 deg with the full copy at typ, slow and
+       fast on the extracted core (``signoff sim signoff/leoslope.toml
+       follower_ac --corner C``), and at the nine crossings on the schematics
+       (records, crossings)

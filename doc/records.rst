@@ -361,9 +361,10 @@ prints no figure unless its operating point holds still through 10 us of
 transient. Run again at the nine crossings on the drawn blocks' schematics
 (``signoff sim runs/crossings.toml follower_ac --corner NAME --schematic``), its
 operating point converged without the fallback at every one, with phase margins
-of 72.8 to 74.4 deg at zero input and 73.1 to 74.5 deg with the full copy. The
-follower's figures in the table above are from the extracted core, which was
-not run again.
+of 72.8 to 74.4 deg at zero input and 73.1 to 74.5 deg with the full copy. On
+the extracted core (``signoff sim runs/crossings.toml follower_ac --corner
+ss_0c_3v0_bcs``) it converged without the fallback as well and gave the table's
+75.5 and 77.7 deg. The other crossings were not run again on the extracted core.
 
 The first run of the crossings was made on the schematic, before the drawn
 core's extraction and the fixes below, and failed in three benches. None of the
