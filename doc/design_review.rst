@@ -247,3 +247,39 @@ reviewer with no part in it.
        fast on the extracted core (``signoff sim signoff/leoslope.toml
        follower_ac --corner C``), and at the nine crossings on the schematics
        (records, crossings)
+   * - 28
+     - The gain error was a flat +0.12 to +0.13% from 3 to 30 nA, falling to
+       +0.057% at 750 nA, nearly all in the crossing term at every corner, and
+       its mechanism was not named.
+     - minor
+     - DUM's level follows the copy that it takes. While the follower sources
+       the sink's 1 uA its pmos pair is nearly all on one side, so DUM falls
+       0.24 mV for each nA of copy that leaves it at the window's start (0.14 mV
+       at 750 nA). The pair's common source falls with it and pulls pbias down
+       through the tail device's gate (about 5 uV at 100 nA, recovering over
+       5 us). pbias sets D1's and D2's Id sources, so WE rises by about 2 uV and
+       the double layer draws the difference through 2 kohm from MI. The copy
+       runs high by up to 1.1% of Is, peaking 2 to 4 us into the window and
+       settled by 12 us (0.75% at 750 nA, where the pair saturates). This is
+       +0.167%, +0.145% and +0.095% of the signal charge at 10, 100 and 750 nA.
+       The switch-over into INT adds +0.069%, +0.060% and +0.039% by the same
+       cause, because the mirror's output node (about 90 fF) was at DUM's level.
+       The break out of INT takes about 0.04%, and the copy's steady ratio to
+       the sink 0.03% up to 100 nA. The sink's turn-on (at most 0.02%), INT's conductance
+       (0.03 nS, 0.001%), the pedestal (the same 49.8 mV in every conversion)
+       and the mirror's copy error (at most +0.05%, at 750 nA) are smaller. A
+       front end whose Id sources no longer set WE within the window should
+       remove the main term, and the follower, the mirror and the steering then
+       leave +0.02 to +0.03%. The first cut of the quiet front end, with the
+       diode reference out of the loop, reads crossing terms of +0.031% and
+       +0.018% at 10 and 100 nA.
+     - conversion bench at typ on the drawn blocks' schematics with the front
+       end of commit 5d56a5f (crossing terms +0.161%, +0.132% and +0.098%),
+       split by INT's slope over the window; the same deck with 1 nF from pbias
+       to VDDA (+0.017% at 100 nA) and with 1 nF on nbias (+0.131%);
+       follower_ac's fixture swept in DC for DUM's step; the model bench, whose
+       model has no such transient (agreement 0.106% at 100 nA); integrator_leak,
+       mirror_dc, sink_settle and steering at typ on the schematics. The first
+       cut's figures are from the conversion bench at typ on the schematics,
+       whose 750 nA run found no operating point. The split was not made at
+       the slow and fast corners.
