@@ -1,4 +1,4 @@
-front end and mirror current noise into INT at 100 nA
+front end and mirror current noise into INT at 100 nA, and the ota's input noise
 
 * supply and bias
 vdda vdda 0 {vdd}
@@ -50,6 +50,13 @@ if leak lt 1p
   set wr_vecnames
   set wr_singlescale
   wrdata noise.txt all
+
+  * the ota's input-referred density, as we less xf, which the loop holds
+  * together well above 1 khz
+  noise v(we,xf) isen dec 1 1k 1k 1
+  setplot noise3
+  let ota_density_1khz_nv = 1e9 * onoise_spectrum
+  print ota_density_1khz_nv
 else
   echo "frontend_noise: the operating point is not a dc solution"
 end
