@@ -3,10 +3,8 @@ whole channel power-up with the electrode discharged, logic supply up and held a
 * supply and reference ramp together
 vdda vdda 0 pwl(0 0 10u {vdd})
 vddd vddd 0 {vddd}
-iref vdda irefp pwl(0 0 10u 1u)
-rirefp vdda irefp 10g
-cirefp irefp 0 2p
-rirefs irefp iref 100
+iref vdda iref_src pwl(0 0 10u 1u)
+rref iref_src iref 1k
 vvth vths 0 0.70
 rvth vths vth 1k
 vvrst vrsts 0 0.75

@@ -9,32 +9,52 @@ runs from a 3.0 V to 3.6 V analog supply (VDDA) and a 1.08 V to 1.32 V logic
 supply (VDDD), from 0 C to 70 C.
 
 The electrode current is taken in current mode and never turned into a voltage.
-Two diode-connected devices, D1 on RE and D2 on WE, run at the same current, and
-their gate-source voltages differ by 200 mV. An OTA forces their gates equal and
-drives the gate of a common-gate device (MI) whose source is WE, so the loop
-both sets the electrode bias and lowers the input resistance. A cascoded 1:1
-mirror copies MI's current. During the integrate phase the copy charges a 50 pF
-cap_cmim integrator (INT), and during reset and discharge it is steered to a
-dummy node (DUM) held at the reset level. A copy of the 1 uA reference current
-then discharges INT until a comparator edge, and the sequencer counts the
-discharge in clocks. Charge and discharge use the same capacitor, so its value
-and its corner drop out of the gain.
+Two diode-connected devices run at the same current, D1 with its source on RE
+and D2 with its source on a replica node (XR), and their gate-source voltages
+differ by 200 mV, so XR sits 200 mV above RE. XR is filtered onto XF by a
+pseudo-resistor of about 2e11 ohm and a 40 pF cap_cmim whose other plate is on
+RE, a corner below 0.02 Hz, so XF follows RE at once and only the diodes' own
+noise is removed. A current-reuse OTA compares WE with XF and drives the gate of
+a common-gate device (MI) whose source is WE, so the loop both sets the
+electrode bias and lowers the input resistance. A sink of Ib (200 nA) on WE
+keeps MI conducting down to a negative input of Ib. A cascoded 1:1 mirror copies
+MI's current, and a cancel sink of 0.9·Ib takes most of the standing current
+back out. During the integrate phase the copy charges a 50 pF cap_cmim
+integrator (INT), and during reset and discharge it is steered to a dummy node
+(DUM) held at the reset level. A copy of the 1 uA reference current then
+discharges INT until a comparator edge, and the sequencer counts the discharge
+in clocks. Charge and discharge use the same capacitor, so its value and its
+corner drop out of the gain.
+
+At power-up a switch across the pseudo-resistor holds XF on XR. A delay on
+VDDA (a 0.5 pF capacitor lifted with the supply and drained by about 25 pA)
+opens it once, 6 to 9 ms after the supply comes up, and it stays open until
+VDDA falls. It follows no clock, RST_N or
+START, so the filter settles whether the logic is running or VDDD is still
+off, and no opening ever happens during a conversion.
 
 Block diagram
 -------------
 
 ::
 
-   RE ──┬─ D1 (narrow diode) ─ nR ─┐
-        │                          ├─ OTA ── ng ─┐                      VDDA
-   WE ──┼─ D2 (wide diode) ─── nS ─┘             │               ┌── mirror (1:1, cascoded) ──┬─ to INT ─ INT ─┬─ 50 pF
-        │                            MI (common gate, source on WE)                          │                ├─ reset switch ─ VRST
-        └─ 2·Id sink                                                  0.9·Id cancel sink ─────┤                ├─ discharge sink (IREF copy)
-                                                                                             └─ to DUM ─ DUM ─ follower of VRST
-   IREF ─ reference diode ─ bias lines ─ every block             INT ─┬─ comparator ─ restorer ─ level down ─ CMP
-                                                                 VTH ─┘
-   CLK, RST_N, START, LONG, ZERO ─ sequencer (SystemVerilog) ─ level up ─ rst, int_en, dis_en
-                                         └─ RESULT[11:0], DONE, BUSY, OVR, UDR, ZVALID
+    RE ──┬─ D1 (narrow diode) ─┬─ nR ─ 2·Id from VDDA
+         │  D2 (wide diode) ───┘
+         │   └─ XR ─ Id sink
+         │       ├─ pseudo-resistor, about 2e11 ohm ───────┬─ XF ─ OTA (+)
+         │       └─ bypass, closed from power-up until     │
+         │          a VDDA delay ends, then open           │
+         └─ filter capacitor 40 pF (leo_filter) ───────────┘
+    WE ──┬──────────────────────────────────────────────────── OTA (−)
+         │                                        OTA ─ follower ─ MI gate
+         ├─ MI (common gate, source on WE) ─ mirror (1:1, cascoded) ──┬─ to INT ─ INT ─┬─ 50 pF
+         └─ Ib sink                              0.9·Ib cancel sink ──┤                ├─ reset switch ─ VRST
+                                                                      │                ├─ discharge sink (IREF copy)
+                                                                      └─ to DUM ─ DUM ─ follower of VRST
+    IREF ─ leo_sink reference diode ─ leo_bias ─ every block        INT ─┬─ comparator ─ restorer ─ level down ─ CMP
+                                                                    VTH ─┘
+    CLK, RST_N, START, LONG, ZERO ─ sequencer (SystemVerilog) ─ level up ─ rst, int_en, dis_en
+                                          └─ RESULT[11:0], DONE, BUSY, OVR, UDR, ZVALID
 
 Ports
 -----
@@ -221,6 +241,9 @@ Using the channel
 
 The meter must:
 
+* wait 20 ms after VDDA comes up before the first zero or conversion, because
+  the reference filter's bypass opens 6 to 9 ms after power-up and the charge
+  of its opening reaches the electrode multiplied by about 2500;
 * wait at least 2 ms after any change of the electrode current before a zero or
   a conversion, because the 100 nF double layer settles with a time constant
   near 250 us;
@@ -737,7 +760,7 @@ and dn) runs beside it.
      - 247.6 × 154.4 um
      - PMOS and NMOS input pairs each common-centroid (ABBA) with dummies at
        the row ends and tap columns at mirrored places, D1 in the row under
-       D2, the Id source and 2·Id sink strings side by side, the output mirror
+       D2, the Id source strings and the XR and Ib sink strings side by side, the output mirror
        side by side in one orientation
    * - leo_mirror
      - 94.7 × 44.9 um

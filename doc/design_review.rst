@@ -216,6 +216,76 @@ drawn core.
      - the ``d2_width`` fault entry, whose build step redraws leo_frontend, and
        the ``reset_bulk`` entry in leo_integrator, caught by the ``inl`` row
 
+Review of the plan for the quiet electrode bias
+-----------------------------------------------
+
+The plan to take the diode reference out of the input loop, filter it and give
+the loop a low-noise OTA that senses WE itself was read by one reviewer with no
+part in it, who also checked the noise transfer of the double layer numerically
+(0.0094 nA rms per nV/√Hz of white noise at WE in the long window, 0.060 nA in
+the short one).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 21
+     - A bypass that opens a fixed count of clocks after RST_N rises puts the
+       charge of each opening on XF, and the double layer multiplies it by
+       100 nF over the filter capacitor. 25 uV on XF is 2.5 pC into the
+       electrode, about 4 nA in the next long window, and a zero stored after a
+       reset would carry it into every result.
+     - serious
+     - the bypass never follows RST_N, START or a clock; it is closed from
+       power-up and opened once by an analog delay (0.5 pF lifted with VDDA and
+       drained by about 25 pA), and a half-size dummy on XF takes back the
+       switch's channel charge; the datasheet asks the meter to wait 20 ms
+       after power-up before the first zero
+     - row ``we_error_20ms`` (double-layer current 20 ms after the supply ramp,
+       at most 0.05 nA) from the startup bench; the function rows
+   * - 22
+     - A bypass driven by the sequencer leaves XF unsettled when VDDA comes up
+       with the logic running and RST_N high, or before VDDD, when the level
+       shifters power up in a random state. From RE, a pseudo-resistor needs
+       4.6·Rf·Cf to settle within 1 mV, seconds to hours.
+     - serious
+     - the delay and the bypass run on VDDA alone and count no clocks; once
+       drained, the delay node stays low while VDDA is up, so the bypass stays
+       open until VDDA falls
+     - the startup bench ramps VDDA from zero with VDDD already up and with
+       VDDD held at zero, and the worse of the two sets rows ``startup`` and
+       ``we_error_20ms``
+   * - 23
+     - The noise budget summed to 0.196 nA at 27 C and left out the reference
+       electrode's 1 kohm, which reaches WE because XF follows RE through the
+       filter capacitor. At 70 C the fast corner came to 0.20 to 0.22 nA, and a
+       simple OTA pair gives about 19 nV/√Hz with its loads, not 17.
+     - serious
+     - budget at 70 C with the 1 kohm included; a current-reuse OTA (NMOS and
+       PMOS pairs on the same gates, 8 uA from pbias); a pseudo-resistor of two
+       pmos at zero VDS whose gates follow replicas (about 2e11 ohm at every
+       corner) with 40 pF, so Rf·Cf is about 8 s at the fast corner
+     - ``frontend_noise`` at every corner prints each device's share of both
+       windows; rows ``ota_noise_1khz`` and ``frontend_noise_long``; the
+       model's ``noise`` row (records, quiet electrode bias)
+   * - 24
+     - The OTA grows from a 0.6 uA tail to 8 uA, so the analog part reaches
+       about 42 uW and, with the sequencer's 27.8 uW at 4 MHz, the channel
+       draws about 70 uW against the 65 uW that the specification states for
+       it. The locked row reads the analog supply alone and would still pass.
+     - serious
+     - the sequencer's idle registers are clock-gated with the kit's
+       integrated clock gate (11.8 uW from a VCD of back-to-back long
+       conversions); the analog part is held to 45 uW
+     - rows ``logic_power`` (at most 15 uW, flow bench) and ``analog_power``
+       (at most 45 uW, power bench) beside the locked ``power`` row; the
+       datasheet's total
+
 Review of the drawn core and the model
 --------------------------------------
 
@@ -247,6 +317,27 @@ reviewer with no part in it.
        fast on the extracted core (``signoff sim signoff/leoslope.toml
        follower_ac --corner C``), and at the nine crossings on the schematics
        (records, crossings)
+   * - 26
+     - The datasheet and README put nearly all the noise on the front end's
+       flicker noise, while the .noise shares are spread over D1, its Id
+       source, the bias lines, the OTA pair and D2, and the short window is
+       mostly white.
+     - minor
+     - the noise section states the shares as the bench prints them at each
+       corner, before and after the quiet front end
+     - the datasheet's noise section and records (quiet electrode bias), both
+       naming ``make noise`` and the channel's ``frontend_noise`` runs
+   * - 27
+     - The front end was drawn as one row 417 um long with the OTA's input pair
+       side by side. Its offset goes straight into the electrode bias, and the
+       low-noise OTA's large pairs carry gradients across tens of microns.
+     - moderate
+     - the layout script folds every block into rows of at most three times
+       its height (leo_frontend 247.6 x 154.4 um), draws each input pair ABBA
+       with dummies at the row ends, and gives every pmos bulk net its own
+       NWell
+     - leo_frontend's configuration: DRC, LVS and the locked
+       ``electrode_bias`` and ``bias_change`` rows on the extracted block
    * - 28
      - The gain error was a flat +0.12 to +0.13% from 3 to 30 nA, falling to
        +0.057% at 750 nA, nearly all in the crossing term at every corner, and

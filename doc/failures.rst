@@ -77,6 +77,83 @@ Electrode bias off centre
    D1 at w=0.8 um gave 207 mV at typical. It was widened to 0.85 um, which
    centres the bias at 201 mV.
 
+NMOS bypass switch leaked onto the filter node
+   The first bypass switch was an NMOS with its gate at VSS. Its drain
+   junction and gate-induced leakage on XF, about 0.1 fA at typical, moved XF
+   12 mV (27 mV at slow) off XR through a back-to-back diode pseudo-resistor of
+   about 1e14 ohm. The switch is now a PMOS in an NWell on XR with its gate at
+   VDDA when open, which leaves XF no junction to the substrate.
+
+Pseudo-resistor spread over decades
+   Two diode-connected PMOS back to back measure 1.8e12 ohm at ff and 70 C and
+   about 1e15 ohm at ss and 0 C. At the slow corner the filter would have taken
+   hours to settle and any femtoampere on XF would have moved the bias by volts.
+   The pseudo-resistor is now two PMOS at zero VDS in weak inversion, each with
+   its gate a replica's VSG below one end (XR for one, WE for the other), fed
+   by about 9 pA. It measures 1.7e11 to 2.2e11 ohm alone over the three corners.
+
+No operating point with the filter open
+   With the back-to-back diodes, and then with a single replica-biased PMOS,
+   ngspice found no operating point at slow and fast (gmin and source stepping
+   failed, and the transient fallback left XF far from XR). A weak-inversion
+   pseudo-resistor carries at most about UT/R, 0.13 pA here, so the node shunts
+   of dynamic gmin stepping pull XF away and Newton cannot bring it back. The
+   second PMOS, whose gate follows WE (held on XF by the loop), conducts
+   exponentially as XF falls below XR, and the first as XF rises above it, so
+   XF is pulled back from either side. The operating point then converged at
+   every corner on the schematics. On the extracted front end and in the
+   model's DC sweeps it still needed ``itl1=1000 itl2=500`` in the
+   configurations.
+
+Bypass delay capacitor on VDDA
+   The power-on delay first charged a PMOS capacitor whose other plate was on
+   VDDA from a small current. The node followed VDDA up the supply ramp, so the
+   bypass opened within 5 us. The capacitor is now lifted with VDDA on purpose
+   and drained by about 25 pA, so the delay runs from the top of the ramp.
+
+Bypass latch metastable in the operating point
+   A latch that held the bypass state had no DC preference, and gmin stepping
+   left it near its middle with the switch half on. The latch was dropped; the
+   drained delay node is itself the state, and it has one DC solution.
+
+Bypass opened while the electrode was still charging
+   With a delay of about 5 ms the bypass opened while MI still charged the
+   double layer at about 3 uA with the OTA saturated. The delay is now about
+   7 ms at typical, after the electrode has charged. The double-layer current
+   20 ms after the ramp stayed near 30 pA all the same. It comes from XF
+   falling at about 0.4 mV/s from 16 uV below XR, about 20 fA on the 60 pF of
+   XF, which is below the solver's absolute current tolerance of 1e-14 A, so
+   it may be the solver's and not the circuit's. A run of the startup bench
+   with abstol at 1e-17 was stopped unfinished after 15 minutes, so this was
+   not settled.
+
+Output mirror starved in the current-reuse OTA
+   With the two tails at their nominal 7.6 and 7.0 uA, the NMOS tail (taken
+   from nbias) ran above the PMOS tail, the mirror diode on oa carried nothing,
+   and the loop settled with WE 160 mV below XF. The tails are now 8 uA and
+   about 6.5 uA, so the output mirror always carries the difference.
+
+Follower too weak to lift the OTA's output
+   A 1u/4u PMOS follower needed 1.5 V of VSG at 0.3 uA, which pulled the OTA's
+   output to 0.2 V and out of its range. The follower is now 10u/2u with its
+   bulk on its source.
+
+Bias-line noise through the OTA's tails
+   The first current-reuse OTA took both tails from the shared bias lines, and
+   the line noise leaked into the output: with the tails' gates on quiet
+   sources in a trial deck the long-window noise fell from 0.237 to 0.206 nA.
+   The output mirror's diode ran in strong inversion at 0.75 uA, about 4 uS,
+   against about 0.4 uS of the pairs' drain conductance on oa, so a tenth of
+   the tails' difference current missed the mirror. The diode is now 4u/8u in
+   moderate inversion (long noise 0.218 nA at typical, schematic).
+
+Larger input pairs raised the line noise
+   Doubling the OTA's input area (to 8320 um² a side) lowered its density at
+   1 kHz from 18.2 to 15.8 nV/√Hz at typical, but the long-window noise rose at
+   the fast corner from 0.239 to 0.251 nA, because the larger input capacitance
+   raised the bias lines' share, and loop_ac lost its operating point at slow.
+   The input area stays at 4160 um² a side.
+
 Benches
 -------
 

@@ -6,24 +6,40 @@ electrode (WE) 200 mV above the reference-electrode voltage (RE) and converts th
 electrode current, 1 nA to 750 nA, into a dual-slope count. It runs from a 3.0 V
 to 3.6 V analog supply and a 1.2 V logic supply, from 0 C to 70 C.
 
-The sensor current is never turned into a voltage. Two diode-connected devices
-whose gate-source voltages differ by 200 mV set the electrode bias against RE, and
-a regulated common-gate device (MI) supplies the electrode. A cascoded 1:1 mirror
-copies MI's current, and the copy either charges a 50 pF cap_cmim integrator or
-runs to a dummy node held at the integrator's reset level. The integrator is then
-discharged by a copy of the 1 uA reference current until a comparator edge, and
-the discharge time is the result. Charge and discharge use the same capacitor, so
-its value drops out of the gain.
+The sensor current is never turned into a voltage. Two diode-connected devices,
+D1 with its source on RE and D2 with its source on a replica node (XR), run at
+the same current, and their gate-source voltages differ by 200 mV, so XR sits
+200 mV above RE. A pseudo-resistor and a 40 pF capacitor whose other plate is on
+RE filter XR onto XF below 0.02 Hz, so the diodes' noise never reaches the
+electrode. A current-reuse OTA holds WE on XF by driving the gate of a
+regulated common-gate device (MI), which supplies the electrode. A cascoded 1:1
+mirror copies MI's current, and the copy either charges a 50 pF cap_cmim
+integrator or runs to a dummy node held at the integrator's reset level. The
+integrator is then discharged by a copy of the 1 uA reference current until a
+comparator edge, and the discharge time is the result. Charge and discharge use
+the same capacitor, so its value drops out of the gain.
+
+The filter is brought to XR at power-up by a bypass switch across the
+pseudo-resistor, which a delay on VDDA opens once, 6 to 9 ms after the supply
+comes up, and which stays open until VDDA falls. It follows no clock and no
+logic input, so a meter must wait 20 ms after power-up before the first zero.
 
 ## Block diagram
 
 ```
- RE ──┬─ D1 (narrow diode) ─ nR ─┐
-      │                          ├─ OTA ── ng ─┐                     VDDA
- WE ──┼─ D2 (wide diode) ─── nS ─┘             │               ┌── mirror (1:1, cascoded) ──┬─ to INT ─ INT ─┬─ 50 pF
-      │                            MI (common gate, source on WE)                          │                ├─ reset switch ─ VRST
-      └─ 2·Id sink                                                  0.9·Id cancel sink ─────┤                ├─ discharge sink (IREF copy)
-                                                                                           └─ to DUM ─ DUM ─ follower of VRST
+ RE ──┬─ D1 (narrow diode) ─┬─ nR ─ 2·Id from VDDA
+      │  D2 (wide diode) ───┘
+      │   └─ XR ─ Id sink
+      │       ├─ pseudo-resistor, about 2e11 ohm ───────┬─ XF ─ OTA (+)
+      │       └─ bypass, closed from power-up until     │
+      │          a VDDA delay ends, then open           │
+      └─ filter capacitor 40 pF (leo_filter) ───────────┘
+ WE ──┬──────────────────────────────────────────────────── OTA (−)
+      │                                        OTA ─ follower ─ MI gate
+      ├─ MI (common gate, source on WE) ─ mirror (1:1, cascoded) ──┬─ to INT ─ INT ─┬─ 50 pF
+      └─ Ib sink                              0.9·Ib cancel sink ──┤                ├─ reset switch ─ VRST
+                                                                   │                ├─ discharge sink (IREF copy)
+                                                                   └─ to DUM ─ DUM ─ follower of VRST
  IREF ─ leo_sink reference diode ─ leo_bias ─ every block        INT ─┬─ comparator ─ restorer ─ level down ─ CMP
                                                                  VTH ─┘
  CLK, RST_N, START, LONG, ZERO ─ sequencer (SystemVerilog) ─ level up ─ rst, int_en, dis_en
@@ -153,7 +169,7 @@ no lane or strap of byp, bypb, dly or dn runs beside it.
 
 | Block | Size | Matching |
 |---|---|---|
-| leo_frontend | 247.6 × 154.4 um | PMOS and NMOS input pairs each common-centroid (ABBA) with dummies at the row ends and tap columns at mirrored places, D1 in the row under D2, the Id source and 2·Id sink strings side by side, the output mirror side by side in one orientation |
+| leo_frontend | 247.6 × 154.4 um | PMOS and NMOS input pairs each common-centroid (ABBA) with dummies at the row ends and tap columns at mirrored places, D1 in the row under D2, the Id source strings and the XR and Ib sink strings side by side, the output mirror side by side in one orientation |
 | leo_mirror | 94.7 × 44.9 um | input and output sides common-centroid (ABBA) with dummies at the row ends, cancel sink string in one orientation |
 | leo_sink | 115.7 × 49.4 um | reference and output sides interdigitated with dummies at the row ends |
 
