@@ -4,6 +4,12 @@ The bench writes the output density (A/√Hz into INT) and each device's part
 with wrdata. The mean current over an integration window of length T sees the
 one-sided density S(f) through sinc²(πfT), so its variance is the integral of
 S(f) sinc²(πfT) over the bench's frequency sweep.
+
+An extracted netlist names its devices X0, X1 and so on, so where the run
+folder holds the deck (run.sp) and its netlists (cells.spice), the shares are
+given for each block's devices grouped by kind, gate net and the nets at both
+ends (for example xfe_nmos_xf_oa_sn), which reads the same on schematics and
+layouts.
 """
 import math
 import os
@@ -18,7 +24,7 @@ from leoslope.wrdata import read_table
 WINDOWS = {"short": SHORT_CLOCKS * PERIOD, "long": LONG_CLOCKS * PERIOD}
 TOTAL = "onoise_spectrum"
 PREFIX = "onoise_"
-SHOWN = 6
+SHOWN = 8
 # points per decade of the integration grid, and the fT beyond which sinc² is
 # replaced by its mean 1/(2(πfT)²)
 POINTS_PER_DECADE = 10000
@@ -68,6 +74,42 @@ def device_totals(columns):
     return totals
 
 
+def mos_roles(deck, netlist):
+    """Group name of every MOS device under a block instance of the deck, by its path (xfe.x3)."""
+    devices = {}
+    block = None
+    for line in netlist.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            block = words[1]
+        elif words[0] == ".ends":
+            block = None
+        elif block and words[0].startswith("x") and len(words) > 5 and re.match(r"sg13_\w+_(n|p)mos$", words[5]):
+            # extraction may swap drain and source, so both are named in order
+            kind = words[5].rsplit("_", 1)[1]
+            gate = words[2]
+            ends = "_".join(sorted((words[1], words[3])))
+            devices.setdefault(block, {})[words[0]] = f"{kind}_{gate}_{ends}"
+    roles = {}
+    for line in deck.splitlines():
+        words = line.lower().split()
+        if len(words) > 2 and words[0].startswith("x") and words[-1] in devices:
+            for device, role in devices[words[-1]].items():
+                roles[f"{words[0]}.{device}"] = f"{words[0]}.{role}"
+    return roles
+
+
+def group_parts(parts, roles):
+    """Densities summed in power over devices that share a role; other devices keep their name."""
+    grouped = {}
+    for name, density in parts.items():
+        key = roles.get(name, name)
+        grouped[key] = numpy.sqrt(grouped.get(key, 0.0) ** 2 + density ** 2)
+    return grouped
+
+
 def check_sum(frequencies, total, parts):
     power = sum(part ** 2 for part in parts)
     error = numpy.abs(power - total ** 2) / numpy.maximum(total ** 2, 1e-300)
@@ -93,13 +135,15 @@ def window_variance(frequencies, density, window):
     return float(numpy.sum((integrand[1:] + integrand[:-1]) * numpy.diff(grid)) / 2)
 
 
-def figures(frequencies, columns):
+def figures(frequencies, columns, roles=None):
     """Rms current of each window in nA, and the largest parts of each in percent."""
     total = columns[TOTAL]
     parts = device_totals(columns)
     if not parts:
         raise NoiseError("no device contributions")
     check_sum(frequencies, total, list(parts.values()))
+    if roles:
+        parts = group_parts(parts, roles)
     results = {}
     shares = {}
     for setting, window in WINDOWS.items():
@@ -120,7 +164,12 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         frequencies, columns = read_densities(os.path.join(folder, "noise.txt"))
-        results, shares = figures(frequencies, columns)
+        roles = None
+        deck, netlist = (os.path.join(folder, name) for name in ("run.sp", "cells.spice"))
+        if os.path.exists(deck) and os.path.exists(netlist):
+            with open(deck) as deck_file, open(netlist) as netlist_file:
+                roles = mos_roles(deck_file.read(), netlist_file.read())
+        results, shares = figures(frequencies, columns, roles)
     except NoiseError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

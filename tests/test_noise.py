@@ -116,3 +116,34 @@ def test_garbled_file_fails(tmp_path, monkeypatch, damage):
         lines = [" ".join(line.split()[index] for index in keep) for line in lines]
     path.write_text("\n".join(lines) + "\n")
     assert run(monkeypatch, tmp_path) == 1
+
+
+NETLIST = """\
+.subckt leo_frontend we xf oa vss
+X0 oa xf sn vss sg13_hv_nmos w=40u l=8u
+X1 oa xf sn vss sg13_hv_nmos w=40u l=8u
+X2 ob we sn vss sg13_hv_nmos w=40u l=8u
+X3 sp xf oa sp sg13_hv_pmos w=40u l=4u
+.ends leo_frontend
+"""
+DECK = "xfe we xf oa 0 leo_frontend\nrwe we el 2k\n"
+
+
+def test_roles_group_extracted_devices():
+    roles = noise.mos_roles(DECK, NETLIST)
+    assert roles == {"xfe.x0": "xfe.nmos_xf_oa_sn", "xfe.x1": "xfe.nmos_xf_oa_sn",
+                     "xfe.x2": "xfe.nmos_we_ob_sn", "xfe.x3": "xfe.pmos_xf_oa_sp"}
+
+
+def test_grouped_shares_add_in_power(tmp_path, monkeypatch, capsys):
+    one = numpy.full(FREQUENCIES.size, 1e-12)
+    write_densities(tmp_path / "noise.txt", FREQUENCIES,
+                    {"xfe.x0": one, "xfe.x1": one, "xfe.x2": 2 * one, "rwe": one})
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    assert run(monkeypatch, tmp_path) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # powers 1 + 1, 4 and 1 of 7
+    assert float(printed["share_long_xfe_nmos_we_ob_sn_pct"]) == pytest.approx(400 / 7, rel=1e-3)
+    assert float(printed["share_long_xfe_nmos_xf_oa_sn_pct"]) == pytest.approx(200 / 7, rel=1e-3)
+    assert float(printed["share_long_rwe_pct"]) == pytest.approx(100 / 7, rel=1e-3)
