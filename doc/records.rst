@@ -142,6 +142,145 @@ has not by design, and holding nR on a capacitor during the window, which
 freezes D1's noise, is a change of the architecture. The specification's
 stretch row (0.2 nA rms, long setting) is not met by either figure.
 
+Quiet electrode bias
+--------------------
+
+The diode reference was taken out of the input loop and filtered, and the loop
+was given a current-reuse OTA that senses WE itself. The noise figures below are
+estimates from .noise (the frontend_noise bench at 100 nA, integrated over each
+window's sinc² as above), on the extracted core, at the three corners. The
+shares group each block's devices by kind and nets, as the bench now prints them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 48
+
+   * - Front end
+     - Typical
+     - Slow
+     - Fast
+     - Largest shares, long setting, typical
+   * - before, long setting
+     - 1.594 nA
+     - 1.539 nA
+     - 1.698 nA
+     - D1 22%, the Id sources of D1 and D2 23%, the bias lines 23%, D2 8%, the
+       OTA pair 15%, the OTA's loads 6%, the sink 3%
+   * - before, short setting
+     - 8.525 nA
+     - 8.149 nA
+     - 9.178 nA
+     - (short setting, typical) the Id sources 28%, D1 24%, the bias lines 20%
+   * - after, long setting
+     - 0.214 nA
+     - 0.203 nA
+     - 0.234 nA
+     - the OTA's NMOS pair 37%, its PMOS pair 34%, the bias lines 9%, the
+       electrode's 2 kohm 6%, the OTA's output mirror 6%, the reference
+       electrode's 1 kohm 3%, the copy mirror 3%, the pseudo-resistor 0.6%
+   * - after, short setting
+     - 1.029 nA
+     - 0.960 nA
+     - 1.142 nA
+     - (short setting, typical) the OTA's pairs 69%, the bias lines 11%, the
+       2 kohm 10%, the 1 kohm 5%
+
+The "before" rows are ``make noise`` at typical, slow and fast on a clean
+checkout of commit 0be3987, extracted core. The "after" rows are the
+frontend_noise runs of ``signoff run signoff/leoslope.toml`` on this version,
+extracted core. The model bench adds the sink and the comparator, 0.008 nA and
+0.006 nA in the long setting, and gives the noise row 0.203 to 0.234 nA against
+the specification's stretch figure of 0.2 nA, so the row is still printed
+unmet. The diodes, their Id sources and D2's sink no longer appear: the filter,
+a pseudo-resistor of 1.70e11, 2.02e11 and 2.29e11 ohm at slow, typical and fast
+(two replica-biased PMOS, measured at 1 mV across them in a DC operating point)
+and 40 pF, has its corner below 0.025 Hz, and Rf·Cf is 8.2 s at the fast corner
+with its 10% smaller cap_cmim.
+
+The OTA is now the noise. Its input-referred density at 1 kHz, read as WE less
+XF in closed loop, is 17.8, 17.0 and 19.1 nV/√Hz at typical, slow and fast,
+against the project's row of 14 nV/√Hz. Three sizings were run on the
+schematic, with the long-setting noise of the front end and the OTA's density
+at 1 kHz:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - OTA input pairs (a side) and output mirror
+     - Long, typical
+     - Long, fast
+     - Density at 1 kHz, typical
+   * - 1. NMOS 8 x 20u/4u, PMOS 10 x 20u/2u (1040 um²), mirror 1u/10u
+     - 0.291 nA
+     - 0.308 nA
+     - 26.0 nV/√Hz
+   * - 2. NMOS 8 x 40u/8u, PMOS 10 x 40u/4u (4160 um²), mirror 4u/8u
+     - 0.218 nA
+     - 0.239 nA
+     - 18.2 nV/√Hz
+   * - 3. NMOS 16 x 40u/8u, PMOS 20 x 40u/4u (8320 um²), mirror 4u/8u
+     - 0.220 nA
+     - 0.251 nA
+     - 15.8 nV/√Hz
+
+The density in the first two rows is inferred from the OTA devices' share of
+the output divided by the electrode's admittance, and in the third the same
+way; the bench's own figure (WE less XF) agrees within 0.5 nV/√Hz on the second
+sizing. The white floor of the pairs at 8 uA is 13 to 15 nV/√Hz over the
+corners, so the 14 nV/√Hz row needs nearly all of the flicker noise at 1 kHz
+gone, about four times the input gate area of the second sizing again. The
+third sizing halved the flicker power, but the bias lines' share rose from
+about 12% to 31% at the fast corner (the path was not isolated), and loop_ac
+lost its operating point at slow, so the second sizing was kept. A trial with the bias
+lines' diodes four times larger (W and L doubled) gave 0.233 nA at fast but
+moved every bias current by the change of length and the electrode bias up by
+15 mV, and was not kept. The ota_noise_1khz row stands in the pending list
+with these figures.
+
+Start-up, with the startup bench on the extracted core: the bypass opens 7.1,
+5.8 and 8.7 ms after the supply ramp at typical, slow and fast, the bias is
+within 1 mV by 6.1, 7.5 and 5.5 ms, and the double-layer current 20 ms after the
+ramp is 0.023, 0.020 and 0.029 nA (limit 0.05 nA), the same to 3 pA with VDDD
+up and with VDDD held at zero (``signoff sim signoff/leoslope.toml startup
+--corner typ,slow,fast``).
+
+Power at typical, 3.3 V, 100 nA, idle (an operating point with each block on a
+supply of its own, schematics):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Block
+     - VDDA current
+     - Note
+   * - leo_frontend
+     - 8.56 uA
+     - OTA 8 uA, follower 0.3 uA, Id sources 0.4 uA
+   * - leo_integrator
+     - 1.18 uA
+     - the follower, which also sources the sink's 1 uA from DUM
+   * - leo_comparator
+     - 0.98 uA
+     -
+   * - leo_bias
+     - 0.80 uA
+     -
+   * - leo_mirror
+     - 0.60 uA
+     - MI's 300 nA and its copy, of which the sensor current is excluded
+   * - IREF
+     - 1.00 uA
+     - the reference current, drawn from VDDA by the bench
+   * - total on VDDA
+     - 13.12 uA
+     - 43.3 uW at 3.3 V
+
+The power bench gives 42.9 uW for the analog part on a conversion at 100 nA,
+with the sensor current, its copy and the discharge current taken out, and the
+flow bench 11.8 uW for the sequencer, 54.7 uW in all.
+
 Planted fault for the model
 ---------------------------
 
