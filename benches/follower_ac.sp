@@ -53,7 +53,8 @@ set offset_full = "$&offset_full"
 * dc solution
 * A point left by ngspice's transient fallback can still be moving, and the ac
 * rows would then be read there. Only a dc solution holds still through 10 us of
-* transient started from it.
+* transient started from it, to within the solver's tolerance (reltol 3e-5 of
+* about 1 V on each of six nodes); a fallback point moves by millivolts.
 tran 10n 10u
 let drift = vecmax(abs(v(dumz) - op1.v(dumz))) + vecmax(abs(v(dumf) - op1.v(dumf)))
 let drift = drift + vecmax(abs(v(xzero.nbias) - op1.v(xzero.nbias)))
@@ -62,7 +63,7 @@ let drift = drift + vecmax(abs(v(xzero.nd) - op1.v(xzero.nd)))
 let drift = drift + vecmax(abs(v(xfull.nd) - op1.v(xfull.nd)))
 let op_drift_uv = 1e6 * drift
 print op_drift_uv
-if op_drift_uv gt 10
+if op_drift_uv gt 100
   set failed = 1
 end
 

@@ -670,29 +670,39 @@ sink's share over the discharge and the comparator's input noise.
 
    * - Setting
      - Window
-     - Least
      - Typical
-     - Greatest
+     - Slow
+     - Fast
    * - short (128 clocks)
      - 32 us
-     - 8.15 nA rms
-     - 8.52 nA rms
-     - 9.18 nA rms
+     - 1.03 nA rms
+     - 0.96 nA rms
+     - 1.14 nA rms
    * - long (2048 clocks)
      - 512 us
-     - 1.54 nA rms
-     - 1.59 nA rms
-     - 1.70 nA rms
+     - 0.214 nA rms
+     - 0.203 nA rms
+     - 0.234 nA rms
 
-These are the model bench's figures at 100 nA over the three corners of CI's run
-of commit ed3df72, on the extracted core. The sink adds 0.008 nA rms and the
-comparator 0.006 nA rms to a long conversion. One short conversion therefore
-scatters by a little more than one count, and one long conversion by about
-three.
+These are the model bench's figures at 100 nA at the three corners of the
+signoff run named under Electrical characteristics, on the extracted core. The
+sink adds 0.008 nA rms and the comparator 0.006 nA rms to a long conversion. One
+short conversion therefore scatters by about a seventh of a count and one long
+conversion by about half a count. The specification's stretch figure of
+0.2 nA rms in the long setting is not met at any corner.
 
-The front end's flicker noise, passed to the output by the double layer below
-about 2 kHz, is nearly all of it. The specification's stretch goal of 0.2 nA rms
-in the long setting is not met.
+The frontend_noise bench prints each source's share at every corner. In the
+long setting the OTA's NMOS and PMOS input pairs carry 69 to 72% of the
+variance, the bias lines 8 to 12%, the electrode's 2 kohm about 6%, the OTA's
+output mirror about 6% and the reference electrode's 1 kohm about 3%. In the
+short setting the pairs carry about 70%, the 2 kohm 10% and the bias lines 10
+to 14%. The diodes, their Id sources and the pseudo-resistor are filtered
+below 0.025 Hz and together carry less than 1%. The OTA's input-referred density
+at 1 kHz is 17.8, 17.0 and 19.1 nV/√Hz at typical, slow and fast (WE less XF in
+closed loop), against the design's aim of 14 nV/√Hz. Before the diode reference
+was filtered, the same bench gave 1.54 to 1.70 nA rms in the long setting and
+8.15 to 9.18 nA rms in the short one, nearly all from D1, the diodes' Id sources
+and the bias lines.
 
 Power
 -----
@@ -706,18 +716,24 @@ Power
      - Source
    * - analog blocks on VDDA and their level shifters on VDDD, at 3.3 V, less the
        sensor current, its copy and the discharge current
-     - 17.9 uW
+     - 42.9 uW
      - power bench, typical corner, extracted core
    * - sequencer at 4 MHz on VDDD (1.2 V)
      - 11.8 uW
      - flow bench, final netlist with its parasitics, typical Liberty (1.2 V, 25 C),
        switching activity of back-to-back long conversions on the RTL
    * - total
-     - 29.7 uW
+     - 54.7 uW
      -
 
-The specification's limit of 65 uW applies to the analog part, and the
-sequencer has a row of its own at 15 uW. Its figure is OpenSTA's power report
+The channel as a whole stays within the 65 uW that the specification states for
+it, with the analog part held to 45 uW and the sequencer to 15 uW by rows of
+their own. At typical the analog blocks draw from VDDA, in an operating point
+at 100 nA with the sequencer idle: leo_frontend 8.56 uA (the OTA's 8 uA, its
+follower's 0.3 uA and the diodes' 0.4 uA), leo_integrator 1.18 uA,
+leo_comparator 0.98 uA, leo_bias 0.80 uA, leo_mirror 0.60 uA (MI's standing
+current and its copy, with the sensor current) and IREF's 1 uA. The sequencer's
+figure is OpenSTA's power report
 with the activity of four long conversions, each started on the clock after the
 last DONE, which tb/leoslope_activity_tb.sv writes as a VCD in Icarus. read_vcd
 annotates the ports and the clock gates' pins, and the RTL's registers reach the

@@ -310,7 +310,8 @@ reviewer with no part in it.
      - node estimates on DUM, the bias lines, the mirror's input and output, the
        sink's drain and the follower's own nodes, the pmos side's relative to
        the supply; no figure unless the operating point holds still (at most
-       10 uV) through 10 us of transient started from it
+       100 uV over six nodes, the solver's tolerance) through 10 us of
+       transient started from it
      - rows ``follower_pm_zero`` and ``follower_pm_full`` with no fallback and
        no failed gmin stepping in the run logs: 75.4, 75.5 and 75.3 deg at zero
        input and 77.5, 77.7 and 77.4 deg with the full copy at typ, slow and

@@ -191,7 +191,11 @@ Operating point that falls back to a transient one
    The front-end benches check that exactly Is flows through the electrode's
    2 kohm, which only a DC solution does, and print no figure otherwise.
    follower_ac, which has no such current, prints no figure unless its operating
-   point holds still through 10 us of transient started from it.
+   point holds still through 10 us of transient started from it. Its first limit
+   of 10 uV over six nodes was below the solver's tolerance (reltol 3e-5 of
+   about 1 V on each node): at tt, 0 C, 3.3 V on the extracted core a converged
+   point moved 16 uV and printed no margin. The limit is now 100 uV, still far
+   below the millivolts that a fallback point moves.
 
 Discharge start looked for after the integration end
    The sink switch and the steering switch change on the same clock edge, and the

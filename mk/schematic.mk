@@ -23,5 +23,6 @@ schematic: cosim layout
 schematic-runs: $(SCHEMATIC_RUNS)
 
 $(SCHEMATIC_RUNS):
+	mkdir -p $(SCHEMATIC_OUT)
 	$(SIGNOFF) sim signoff/leoslope.toml $(schematic_bench) --corner $(schematic_corner) --schematic \
 		--samples $(schematic_samples) --out $@ > $@.log 2>&1 || { tail -n 5 $@.log; exit 1; }

@@ -48,16 +48,14 @@ logic input, so a meter must wait 20 ms after power-up before the first zero.
 
 ## Results
 
-All figures are from one `.ci/run` in a clean clone of commit ed3df72, at the
-typical, slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C) corners, with fixed
-mismatch seeds where a row has samples. The worst value is given with where it
-occurred. Every configuration ended `SIGNOFF PASS`. The run took 15 min 20 s of
-wall time and 84 min 11 s of user CPU time on 8 cores. doc/datasheet.rst gives
-each row's least, typical and greatest value and, for the rows that the drawn
-core can move, the same row on the drawn blocks' schematics.
+All figures are from `signoff run signoff/leoslope.toml` and the three drawn
+blocks' configurations on commit RUNCOMMIT, at the typical, slow (ss, 3.0 V,
+0 C) and fast (ff, 3.6 V, 70 C) corners, with fixed mismatch seeds where a row
+has samples. The worst value is given with where it occurred. doc/datasheet.rst
+gives each row's least, typical and greatest value.
 
 The drawn core (leo_frontend, leo_mirror and leo_sink) is simulated as extracted
-from its layout in every row below, and the other blocks (leo_bias,
+from its layout in every row below, and the other blocks (leo_bias, leo_filter,
 leo_integrator, leo_comparator, leo_levelup) as schematics with junction areas
 and estimated wire loads. signoff's own row lines say "met on the schematic" in
 the channel's configuration, but each run folder's cells.spice holds the three
@@ -67,27 +65,27 @@ Rows of the specification, from `signoff run signoff/leoslope.toml`:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| electrode bias, WE less RE, further of 1 nA and 750 nA | 150 to 250 mV | 212.6 mV (193.1 to 212.6) | fast |
-| bias change, 1 nA to 750 nA | at most 10 mV | 0.034 mV | fast |
-| loop phase margin at 1 nA | at least 45 deg | 78.1 deg | slow |
-| loop phase margin at 750 nA | at least 45 deg | 59.2 deg | slow |
-| start-up, bias within 1 mV | at most 20 ms | 7.5 ms | slow |
-| gain error at 10 nA | at most 1% | 0.13% | fast |
-| gain error at 100 nA | at most 1% | 0.10% | fast |
-| gain error at 750 nA | at most 1% | 0.057% | typ |
-| gain sigma at 10 nA, 30 seeds | at most 1.5% | 0.47% | typ |
-| error at 1 nA, 10 seeds a corner | ±0.5 nA | +0.0091 nA (−0.0052 to +0.0091) | slow |
-| power at 3.3 V, VDDA and VDDD | at most 65 uW | 17.9 uW | typ |
-| function, 750 nA short setting | 734 to 766 nA | 757.8 nA (97 counts) | typ and slow; 750.0 nA (96 counts) at fast |
+| electrode bias, WE less RE, further of 1 nA and 750 nA | 150 to 250 mV | 190.3 mV (190.3 to 208.4) | slow |
+| bias change, 1 nA to 750 nA | at most 10 mV | 0.38 mV | typ |
+| loop phase margin at 1 nA | at least 45 deg | 87.3 deg | slow |
+| loop phase margin at 750 nA | at least 45 deg | 73.6 deg | slow |
+| start-up, bias within 1 mV, VDDD up and held at zero | at most 20 ms | 7.5 ms | slow |
+| gain error at 10 nA | at most 1% | 0.022% | slow |
+| gain error at 100 nA | at most 1% | 0.0095% | slow |
+| gain error at 750 nA | at most 1% | 0.014% | typ |
+| gain sigma at 10 nA, 30 seeds | at most 1.5% | 0.55% | typ |
+| error at 1 nA, 10 seeds a corner | ±0.5 nA | +0.0126 nA (−0.0107 to +0.0126) | slow |
+| power at 3.3 V, VDDA and VDDD | at most 65 uW | 42.9 uW | typ |
+| function, 750 nA short setting | 734 to 766 nA | 750.0 nA (96 counts) | every corner |
 | function, 100 nA long setting | 98 to 102 nA | 99.6 nA (204 counts) | typ |
-| model against transistors, discharge-to-integrate ratio at 100 nA | at most 0.5% | 0.108% | fast (model) |
-| integral nonlinearity, 0 to 100 nA, long setting | at most 0.5% | 0.0036% | slow (model) |
-| noise per conversion at 100 nA, long setting (stretch) | at most 0.2 nA rms | 1.70 nA rms, not met | fast (model, estimate) |
+| model against transistors, discharge-to-integrate ratio at 100 nA | at most 0.5% | 0.27% | fast (model) |
+| integral nonlinearity, 0 to 100 nA, long setting | at most 0.5% | 0.0035% | slow (model) |
+| noise per conversion at 100 nA, long setting (stretch) | at most 0.2 nA rms | 0.234 nA rms (0.203 to 0.234), not met | fast (model, estimate) |
 | failed checks of the sequencer's testbench | 0 | 0 of 1064 | RTL in Icarus |
 | outputs unknown from reset on | 0 | 0 | RTL in Icarus |
 | detailed-route violations | 0 | 0 | stock OpenROAD flow |
-| setup and hold slack, slow Liberty, 5% derate | at least 0 | 198.1 ns and 0.37 ns | stock flow |
-| setup and hold slack, fast Liberty, 5% derate | at least 0 | 199.0 ns and 0.093 ns | stock flow |
+| setup and hold slack, slow Liberty, 5% derate | at least 0 | 198.2 ns and 0.24 ns | stock flow |
+| setup and hold slack, fast Liberty, 5% derate | at least 0 | 199.0 ns and 0.095 ns | stock flow |
 
 The same rows of the extracted front end alone, from `signoff run
 signoff/leo_frontend.toml` (DRC clean, LVS matched): electrode bias 190.4 to
@@ -101,29 +99,37 @@ Rows of the project's own, from the same run of signoff/leoslope.toml:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| steering overlap into INT | at least 0 ns | 1.59 ns | fast |
-| steering gap out of INT | 0 to 10 ns | 6.72 ns (6.16 to 6.72) | slow |
-| sink's switches both off, into INT | 0 to 10 ns | 6.93 ns (5.68 to 6.93) | slow |
-| sink's switches both off, out of INT | 0 to 10 ns | 5.79 ns (4.60 to 5.79) | slow |
-| sink current from 0.5 us after the switch, against its settled value | at most 0.1% | 0.011% | slow |
-| comparator term of the gain error at 10 nA | at most 0.05% | 0.0021% | fast |
-| comparator term at 100 nA | at most 0.05% | 0.00056% | typ |
-| comparator term at 750 nA | at most 0.05% | 0.00012% | typ |
-| follower phase margin, zero input, sink on DUM | at least 45 deg | 75.3 deg | fast |
-| follower phase margin, full copy on DUM, sink on INT | at least 45 deg | 77.4 deg | fast |
+| steering overlap into INT | at least 0 ns | 1.56 ns | fast |
+| steering gap out of INT | 0 to 10 ns | 6.32 ns (5.81 to 6.32) | slow |
+| sink's switches both off, into INT | 0 to 10 ns | 5.07 ns (3.93 to 5.07) | slow |
+| sink's switches both off, out of INT | 0 to 10 ns | 5.35 ns (4.72 to 5.35) | slow |
+| sink current from 0.5 us after the switch, against its settled value | at most 0.1% | 0.024% | slow |
+| comparator term of the gain error at 10 nA | at most 0.05% | 0.0038% | typ |
+| comparator term at 100 nA | at most 0.05% | 0.00035% | fast |
+| comparator term at 750 nA | at most 0.05% | 0.000038% | typ |
+| follower phase margin, zero input, sink on DUM | at least 45 deg | 74.5 deg | fast |
+| follower phase margin, full copy on DUM, sink on INT | at least 45 deg | 76.1 deg | fast |
 | comparator edges over five crossings | exactly 5 | 5 | every corner |
 | level shifter skew | at most 2 ns | 1.11 ns | slow |
 | conductance on INT while integrating, 0.8 to 2.3 V | at most 0.2 nS | 0.044 nS | fast |
-| zero-input residue, 10 seeds a corner | at least 0 nA | 14.8 nA (14.8 to 28.7) | slow |
+| zero-input residue, 10 seeds a corner | at least 0 nA | 18.3 nA (18.3 to 26.6) | typ |
 | OVR at 1.2 uA, short | set | set | every corner |
 | UDR at −150 nA, short | set | set | every corner |
 | RESULT at −50 nA, short | −66 to −34 nA | −46.9 nA (−6 counts) | every corner |
-| WE current error at the signal conversion's start | ±5 nA | −0.31 nA | slow |
-| long count at 100 nA, mean + 3 sigma of 30 seeds | at most 299 | 286.2 | typ |
+| WE current error at the signal conversion's start | ±5 nA | +2.10 nA (1.99 to 2.10) | fast |
+| long count at 100 nA, mean + 3 sigma of 30 seeds | at most 299 | 277.2 | typ |
+| front end's noise per long conversion at 100 nA | at most 0.3 nA rms | 0.234 nA rms (0.203 to 0.234) | fast (estimate) |
+| OTA's input noise density at 1 kHz | at most 14 nV/√Hz | 19.1 nV/√Hz (17.0 to 19.1), not met, pending | fast (estimate) |
+| double-layer current 20 ms after the supply ramp, VDDD up and held at zero | at most 0.05 nA | 0.029 nA (0.020 to 0.029) | fast |
+| analog power at 3.3 V | at most 45 uW | 42.9 uW | typ |
+| sequencer's power at 4 MHz | at most 15 uW | 11.8 uW | typical Liberty |
 
 The conversion bench splits each gain error into the crossing of VTH by INT and
 the change of the comparator's delay from the zero conversion. The crossing term
-carries almost all of it (0.12%, 0.095% and 0.057% at 10, 100 and 750 nA at typ).
+carries nearly all of it (0.013%, 0.005% and 0.014% at 10, 100 and 750 nA at
+typ). It was a flat +0.12% from 3 to 30 nA before the diode reference left the
+loop, because DUM's step at the window's start moved pbias, which set the
+diodes' Id sources and so WE (Design review, case 28).
 
 The model's rows come from leoslope/model.py, a numpy model of one conversion
 whose parameters the model bench fits at each corner from block runs of the same
@@ -134,26 +140,31 @@ The same bench runs one transistor conversion at zero and one at 100 nA in the
 short setting for the agreement row.
 
 The noise per conversion at 100 nA is an estimate from .noise, because transient
-benches are noiseless and ngspice has no periodic noise analysis: 1.54 to
-1.70 nA rms in the long setting and 8.15 to 9.18 nA rms in the short one over
-the three corners, on the extracted core. The accuracy rows above therefore hold
-for the mean of many conversions, and a single short conversion scatters by
-about one count. The specification's stretch row (0.2 nA rms, long setting) is
-not met. Nearly all of it is the front end's flicker noise (doc/records.rst).
+benches are noiseless and ngspice has no periodic noise analysis: 0.203 to
+0.234 nA rms in the long setting and 0.96 to 1.14 nA rms in the short one over
+the three corners, on the extracted core, against 1.54 to 1.70 and 8.15 to
+9.18 nA rms before the diode reference was filtered. The OTA's two input pairs
+carry about 70% of it in both settings, the bias lines about 10%, and the
+electrode's own 2 kohm 6% (long) to 10% (short); the diodes and their sources
+are filtered out (Recorded runs, Quiet electrode bias). A single long conversion therefore
+scatters by about half a count and a short one by about a seventh of a count.
+The specification's stretch row (0.2 nA rms, long setting) is not met at any
+corner, and the OTA's density row (14 nV/√Hz at 1 kHz) stands in the pending
+list after three recorded sizings.
 
 The planted faults are each caught in the same run: d2_width (D2 at a tenth of
-its width, redrawn) moves the electrode bias to 105.7 mV, diode_gate_via (a gate
-via missing on the diode-connected devices) fails LVS, reset_bulk (the reset
-switch's pmos with its bulk on VRST) moves the model's nonlinearity to 21.0 to
-34.6%, and zero_long_pin (the zero stored by the LONG pin in place of the
+its width, redrawn) moves the electrode bias to 103.1 to 109.3 mV, bypass_on
+(the filter's bypass switch with its gate on its on level, redrawn) raises the
+front end's long-window noise to 2.27 to 2.55 nA, diode_gate_via (a gate via
+missing on the diode-connected devices) fails LVS, reset_bulk (the reset
+switch's pmos with its bulk on VRST) moves the model's nonlinearity to 20.7 to
+34.1%, and zero_long_pin (the zero stored by the LONG pin in place of the
 latched setting) fails 56 checks of the sequencer's testbench.
 
-`make crossings` holds each block's shortest bench to its rows at nine crossings
-of process, supply, temperature and passives, with VDDD at both ends, on the
-extracted core. Every row is met there (doc/records.rst).
+CROSSINGS
 
-Every part of the specification is built. `signoff/pending` holds only the
-project's own note on signoff's row label.
+Every part of the specification is built. `signoff/pending` holds the
+project's own note on signoff's row label and the OTA's density row.
 
 ## Drawn core
 
@@ -235,7 +246,7 @@ Longer runs whose results are recorded in `doc/records.rst`:
 | `make tolerance` | low_current at typical with every tolerance ten times tighter |
 | `make overrange-long` | a long-setting conversion at 150 nA, which must set OVR |
 | `make ceiling` | a long-setting conversion at 400 nA at the slow corner, INT at the mirror's ceiling |
-| `make noise` | the front end's current noise per conversion, both settings, from .noise at typical |
+| `make noise` | the front end's current noise per conversion, both settings, with each device group's share and the OTA's input density, from .noise at every corner |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, on the extracted core |
 | `make schematic` | the channel's benches that the drawn core can move, with the drawn blocks' schematics in place of their extracted netlists |
 
