@@ -1,17 +1,20 @@
 whole channel power-up with the electrode discharged, logic supply up and held at zero
 
-* supply and reference ramp together
+* every source ramps with the supply, and the IREF pin carries 10 pF;
+* steps at the first time point or a bare current-source node stalled the time
+* step at the fast corner
 vdda vdda 0 pwl(0 0 10u {vdd})
 vddd vddd 0 {vddd}
-iref vdda iref_src pwl(0 0 10u 1u)
+iref vdda iref_src pwl(0 0 10u 1u 20u 1u)
 rref iref_src iref 1k
-vvth vths 0 0.70
+ciref iref 0 10p
+vvth vths 0 pwl(0 0 10u 0.70)
 rvth vths vth 1k
-vvrst vrsts 0 0.75
+vvrst vrsts 0 pwl(0 0 10u 0.75)
 rvrst vrsts vrst 1k
 
 * electrode, double layer discharged; vcdl reads the double layer's current
-vsol sol 0 0.8
+vsol sol 0 pwl(0 0 10u 0.8)
 rre sol re 1k
 rwe we el 2k
 vcdl el elc 0

@@ -245,12 +245,15 @@ Pedestal run too short at the slow corner
    capacitance. At the slow corner the capacitance is 55 pF, so the ramp took
    about 66 us and ended after the run's 88 us. The run now lasts 110 us.
 
-Start-up bench on the schematic at typical
-   With the drawn blocks' schematics in place of their extracted netlists
-   (``make schematic``), startup stops at typical with "timestep too small" at
-   12.5 ns, on the reference current's node during the supply ramp. It passes on
-   the schematics at slow and fast and on the extracted core at every corner. It
-   is kept as a listed miss of that run, not mended.
+Start-up bench stalled on its reference and electrode nodes
+   The whole-channel startup bench stopped with "timestep too small" in four
+   ways: on IREF's source node at the ramp's end (schematic, fast), on RE at the
+   first time point (extracted, fast) and on IREF's source node as the bypass
+   opened (extracted, typical), each with a different fix undoing another.
+   Every source now ramps with the supply, and the IREF pin carries 10 pF, which
+   ran at every corner on both the extracted core and the schematics. The
+   earlier front-end startup bench had stopped the same way on the schematic at
+   typical, which was kept then as a listed miss of ``make schematic``.
 
 Model's control edges too fast for the slow schematic
    The model's transient first drove rst and dis with 1 ns edges. With the

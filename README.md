@@ -161,7 +161,10 @@ switch's pmos with its bulk on VRST) moves the model's nonlinearity to 20.7 to
 34.1%, and zero_long_pin (the zero stored by the LONG pin in place of the
 latched setting) fails 56 checks of the sequencer's testbench.
 
-CROSSINGS
+`make crossings` holds each block's shortest bench to its rows at nine crossings
+of process, supply, temperature and passives, with VDDD at both ends, on the
+extracted core. On this front end every row is met there, with the electrode
+bias from 182.4 to 216.3 mV (Recorded runs, Crossings).
 
 Every part of the specification is built. `signoff/pending` holds the
 project's own note on signoff's row label and the OTA's density row.
