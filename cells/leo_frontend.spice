@@ -68,7 +68,7 @@ xbs xr byp xf xr sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xbd xf bypb xf xr sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * power-on delay, 0.5 pF lifted with vdda and drained by about 25 pA from the replica line,
-* so the bypass opens near 10 ms, after the electrode has charged
+* so the bypass opens 6 to 9 ms after the supply comes up
 * Once drained it stays low while vdda is up, so a later drift of xr never closes the bypass.
 xcd vdda dly vdda vdda sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xq dly rn vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -99,7 +99,8 @@ xtn5 sn nbias vss vss sg13_hv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xtn6 sn nbias vss vss sg13_hv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * current-reuse input, each branch's current through a pmos and an nmos on the
-* same gate, so gm is near twice that of a simple pair; pmos near gm/id 20, nmos near 22
+* same gate, so gm is near twice that of a simple pair; pmos near gm/id 20, nmos near 23,
+* 4160 um2 of gate a side against flicker noise
 xpa1 oa xf sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xpa2 oa xf sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xpa3 oa xf sp sp sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u

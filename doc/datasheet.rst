@@ -262,17 +262,19 @@ Electrical characteristics
 Every row below was run at three corners: typical (tt, 3.3 V, 27 C, VDDD
 1.2 V), slow (ss, 3.0 V, 0 C, wcs passives, VDDD 1.08 V) and fast (ff, 3.6 V,
 70 C, bcs passives, VDDD 1.32 V). The least, typical and greatest values are over
-those corners from CI's signoff run of commit ed3df72 (``.ci/run`` in a clean
+those corners from CI's signoff run of commit RUNCOMMIT (``.ci/run`` in a clean
 clone), with the drawn core (leo_frontend, leo_mirror, leo_sink) as extracted
 from its layout and the other blocks as schematics with junction areas and
 estimated wire loads. The column "schematic" gives the least and greatest of the
 same row with the drawn blocks' schematics in their place, from ``make
 schematic`` (``signoff sim --schematic``, the nominal sample, and 30 seeds for
-the two rows over mismatch at typical). There the start-up bench stopped at
-typical with "timestep too small" and gave no figure, which is kept as a listed
-miss of that run. The model's
-rows come from the numpy model of leoslope/model.py with its parameters taken from
-block runs of the extracted core at each corner.
+the two rows over mismatch at typical). At the slow corner four of its benches
+(function, conversion, low_current and the model) found no operating point on
+the schematics and printed no figure, which is kept as a listed miss of that run
+(Recorded runs, Schematic of the drawn core), so those cells give the typical
+and fast corners only. The model's rows come from the numpy model of
+leoslope/model.py with its parameters taken from block runs of the extracted
+core at each corner.
 
 Input stage, extracted core:
 
@@ -310,7 +312,7 @@ Input stage, extracted core:
      - 60.3 deg
      - 62.3 to 63.0 deg
      - at least 45 deg
-   * - start-up, supply ramp with a discharged electrode until the bias stays within 1 mV
+   * - start-up, supply ramp with a discharged electrode until the bias stays within 1 mV, VDDD up and held at zero
      - 5.50 ms
      - 6.09 ms
      - 7.50 ms
@@ -575,6 +577,30 @@ Rows of the design's own, extracted core:
      - 
      - 278.1
      - at most 299
+   * - front end and mirror current noise per long conversion at 100 nA, estimate
+     - X
+     - X
+     - X
+     - X
+     - at most 0.3 nA rms
+   * - OTA's input noise density at 1 kHz, WE less XF in closed loop, estimate
+     - X
+     - X
+     - X
+     - X
+     - at most 14 nV/√Hz (not met)
+   * - double-layer current 20 ms after the supply ramp, VDDD up and held at zero, magnitude
+     - X
+     - X
+     - X
+     - X
+     - at most 0.05 nA
+   * - analog power at 3.3 V, typical corner
+     - 
+     - X
+     - 
+     - X
+     - at most 45 uW
 
 The sequencer's rows come from the logic and flow benches of the same run.
 
@@ -606,6 +632,9 @@ The sequencer's rows come from the logic and flow benches of the same run.
    * - hold slack, fast Liberty
      - 0.093 ns
      - at least 0
+   * - power at 4 MHz, typical Liberty (1.2 V, 25 C), activity of back-to-back long conversions
+     - 11.8 uW
+     - at most 15 uW
 
 The model's parameters at each corner, from the same run:
 

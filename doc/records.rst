@@ -82,19 +82,20 @@ function and model at the three corners, power at typical, gain_mismatch at
 typical with 30 seeds) with ``signoff sim --schematic``, so that leo_frontend,
 leo_mirror and leo_sink are simulated from their schematics, which carry no
 estimated wire loads since the blocks were drawn. Its figures stand beside the
-extracted ones in doc/datasheet.rst. The runs were made on the circuits and
-benches of commit ed3df72, except that the model bench at typ and fast ran with
-the control edges of 1 ns that it had before. At slow it stopped with "timestep
-too small" at the sink's switch-on from 1.9 V, and it was run again there alone
-once the edges were 5 ns (the change moved the extracted agreement at typ by
-0.0001%). The runs other than frontend_dc, loop_ac and startup took 7 min 31 s
-of wall time and 35 min 41 s of user CPU time on three jobs. Every row that they
-printed is met. The start-up bench stopped at typical with "timestep too small"
-(doc/failures.rst) and printed no figure there.
-
-The gain errors are higher on the schematic (0.154 to 0.173% at 10 nA against
-0.121 to 0.131% extracted), and the steering and sink gaps are shorter (1.5 to
-2.3 ns against 4.6 to 6.9 ns), because the drawn lanes slow the drivers' edges.
+extracted ones in doc/datasheet.rst. It was last run on the quiet front end
+(``make schematic SCHEMATIC_JOBS=6``), with frontend_noise added by hand at the
+three corners. At the slow corner four of its benches printed no figure, because
+the whole channel's operating point on the schematics found no DC solution
+there and fell back to a transient one: function (RESULT at the time-out with
+WE 2.8 uA from its bias), conversion and low_current (no comparator edge) and
+the model bench (its pedestal run). They are kept as listed misses of that run.
+On the extracted core the same benches converge at every corner with no
+fallback in their logs. The start-up bench stopped at fast with "timestep too
+small" in that run, and the bench was then changed (Design failures, Start-up
+bench stalled); the datasheet's schematic figures for start-up come from
+``signoff sim signoff/leoslope.toml startup --corner typ,slow,fast
+--schematic`` after the change. Every other row that the run printed is met
+except the model's noise (stretch) and the OTA's density at 1 kHz.
 
 Front-end noise
 ---------------
