@@ -362,16 +362,16 @@ reviewer with no part in it.
        and the mirror's copy error (at most +0.05%, at 750 nA) are smaller. A
        front end whose Id sources no longer set WE within the window should
        remove the main term, and the follower, the mirror and the steering then
-       leave +0.02 to +0.03%. The first cut of the quiet front end, with the
-       diode reference out of the loop, reads crossing terms of +0.031% and
-       +0.018% at 10 and 100 nA.
+       leave +0.02 to +0.03%. With the quiet front end, whose Id sources only
+       set XR behind the filter, the crossing terms are +0.013%, +0.005% and
+       +0.014% at 10, 100 and 750 nA at typ, extracted core, and the gain error
+       at most 0.022% at any corner.
      - conversion bench at typ on the drawn blocks' schematics with the front
        end of commit 5d56a5f (crossing terms +0.161%, +0.132% and +0.098%),
        split by INT's slope over the window; the same deck with 1 nF from pbias
        to VDDA (+0.017% at 100 nA) and with 1 nF on nbias (+0.131%);
        follower_ac's fixture swept in DC for DUM's step; the model bench, whose
        model has no such transient (agreement 0.106% at 100 nA); integrator_leak,
-       mirror_dc, sink_settle and steering at typ on the schematics. The first
-       cut's figures are from the conversion bench at typ on the schematics,
-       whose 750 nA run found no operating point. The split was not made at
-       the slow and fast corners.
+       mirror_dc, sink_settle and steering at typ on the schematics; the
+       conversion bench of the channel's signoff run on the quiet front end.
+       The split was not made at the slow and fast corners.
