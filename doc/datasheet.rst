@@ -262,7 +262,7 @@ Electrical characteristics
 Every row below was run at three corners: typical (tt, 3.3 V, 27 C, VDDD
 1.2 V), slow (ss, 3.0 V, 0 C, wcs passives, VDDD 1.08 V) and fast (ff, 3.6 V,
 70 C, bcs passives, VDDD 1.32 V). The least, typical and greatest values are over
-those corners from CI's signoff run of commit RUNCOMMIT (``.ci/run`` in a clean
+those corners from CI's signoff run of commit 8f1f261 (``.ci/run`` in a clean
 clone), with the drawn core (leo_frontend, leo_mirror, leo_sink) as extracted
 from its layout and the other blocks as schematics with junction areas and
 estimated wire loads. The column "schematic" gives the least and greatest of the
@@ -289,34 +289,34 @@ Input stage, extracted core:
      - Schematic
      - Limit
    * - electrode bias, WE less RE, the further of 1 nA and 750 nA from 200 mV
-     - 193.1 mV
-     - 199.5 mV
-     - 212.6 mV
-     - 193.1 to 212.6 mV
+     - 190.3 mV
+     - 195.8 mV
+     - 208.4 mV
+     - 190.5 to 208.6 mV
      - 150 to 250 mV
    * - bias change, 1 nA to 750 nA, magnitude
-     - 0.029 mV
-     - 0.030 mV
-     - 0.034 mV
-     - 0.029 to 0.034 mV
+     - 0.050 mV
+     - 0.379 mV
+     - 0.379 mV
+     - 0.066 to 0.357 mV
      - at most 10 mV
    * - input loop phase margin at 1 nA, electrode as load
-     - 78.1 deg
-     - 79.0 deg
-     - 80.5 deg
-     - 79.3 to 81.5 deg
+     - 87.3 deg
+     - 88.1 deg
+     - 89.4 deg
+     - 87.8 to 90.0 deg
      - at least 45 deg
    * - input loop phase margin at 750 nA
-     - 59.2 deg
-     - 59.5 deg
-     - 60.3 deg
-     - 62.3 to 63.0 deg
+     - 73.6 deg
+     - 75.0 deg
+     - 77.3 deg
+     - 74.4 to 78.1 deg
      - at least 45 deg
    * - start-up, supply ramp with a discharged electrode until the bias stays within 1 mV, VDDD up and held at zero
-     - 5.50 ms
+     - 5.49 ms
      - 6.09 ms
-     - 7.50 ms
-     - 5.50 to 7.50 ms (no figure at typical)
+     - 7.49 ms
+     - 5.49 to 7.49 ms
      - at most 20 ms
 
 
@@ -351,59 +351,59 @@ conversion carries the zero's scatter too, about 1.4 times as much in all.
      - Limit
      - Noise, one conversion
    * - gain error at 10 nA, short setting, zero subtracted, no mismatch, magnitude
-     - 0.121%
-     - 0.121%
-     - 0.131%
-     - 0.154 to 0.173%
+     - 0.0069%
+     - 0.0088%
+     - 0.0217%
+     - 0.0206 to 0.0256% (typ, fast)
      - at most 1%
-     - 8.1 to 9.2 nA rms (short)
+     - 0.96 to 1.14 nA rms (short)
    * - gain error at 100 nA
-     - 0.093%
-     - 0.094%
-     - 0.101%
-     - 0.127 to 0.143%
+     - 0.0004%
+     - 0.0047%
+     - 0.0095%
+     - 0.0144 to 0.0187% (typ, fast)
      - at most 1%
-     - 8.1 to 9.2 nA rms (short)
+     - 0.96 to 1.14 nA rms (short)
    * - gain error at 750 nA
-     - 0.053%
-     - 0.057%
-     - 0.057%
-     - 0.091 to 0.099%
+     - 0.0039%
+     - 0.0137%
+     - 0.0137%
+     - 0.0225 to 0.0302% (typ, fast)
      - at most 1%
-     - 8.1 to 9.2 nA rms (short)
+     - 0.96 to 1.14 nA rms (short)
    * - gain at 10 nA, standard deviation over 30 mismatch seeds, typical corner
      - 
-     - 0.47%
+     - 0.55%
      - 
-     - 0.44%
+     - 0.43%
      - at most 1.5%
-     - 8.1 to 9.2 nA rms (short)
+     - 0.96 to 1.14 nA rms (short)
    * - 1 nA conversion less a zero-input one, 10 mismatch seeds a corner
-     - −0.0052 nA
-     - −0.0050 to +0.0087 nA
-     - +0.0091 nA
-     - +0.0012 to +0.0017 nA (nominal seed)
+     - −0.0107 nA
+     - −0.0087 to +0.0119 nA
+     - +0.0126 nA
+     - −0.0002 to +0.0004 nA (nominal seed, typ and fast)
      - −0.5 to +0.5 nA
-     - 8.1 to 9.2 nA rms (short)
+     - 0.96 to 1.14 nA rms (short)
    * - RESULT at 750 nA after the stored zero, short setting
      - 750.0 nA
-     - 757.8 nA
-     - 757.8 nA
-     - 757.8 nA
+     - 750.0 nA
+     - 750.0 nA
+     - 750.0 nA (typ, fast)
      - 734 to 766 nA
-     - 8.1 to 9.2 nA rms (short)
+     - 0.96 to 1.14 nA rms (short)
    * - RESULT at 100 nA after the stored zero, long setting, typical corner
      - 
      - 99.6 nA
      - 
      - not run
      - 98 to 102 nA
-     - 1.54 to 1.70 nA rms (long)
+     - 0.20 to 0.23 nA rms (long)
    * - power at 3.3 V less the sensor current, its copy and the discharge current, typical corner
      - 
-     - 17.9 uW
+     - 42.9 uW
      - 
-     - 17.9 uW
+     - 42.9 uW
      - at most 65 uW
      - 
 
@@ -427,22 +427,22 @@ Model, with its parameters from block runs of the same netlists at each corner:
      - Schematic
      - Limit
    * - model against transistors on the discharge-to-integrate time ratio at 100 nA, short setting, magnitude
-     - 0.081%
-     - 0.089%
-     - 0.108%
-     - 0.097 to 0.127%
+     - 0.207%
+     - 0.231%
+     - 0.269%
+     - 0.173 to 0.205% (typ, fast)
      - at most 0.5%
    * - integral nonlinearity over 0 to 100 nA, long setting, end-point fit, in percent of 100 nA
      - 0.0021%
      - 0.0034%
-     - 0.0036%
-     - 0.0011 to 0.0036%
+     - 0.0035%
+     - 0.0011 to 0.0035% (typ, fast)
      - at most 0.5%
    * - noise per conversion at 100 nA, long setting, quantization excluded, estimate
-     - 1.54 nA rms
-     - 1.59 nA rms
-     - 1.70 nA rms
-     - 1.54 to 1.70 nA rms
+     - 0.203 nA rms
+     - 0.214 nA rms
+     - 0.234 nA rms
+     - 0.218 to 0.240 nA rms (typ, fast)
      - stretch, at most 0.2 nA rms (not met)
 
 
@@ -464,63 +464,63 @@ Rows of the design's own, extracted core:
      - Schematic
      - Limit
    * - both steering switches on as the copy moves into INT
-     - 1.59 ns
-     - 1.71 ns
-     - 2.04 ns
+     - 1.56 ns
+     - 1.68 ns
+     - 2.00 ns
      - 1.29 to 1.65 ns
      - at least 0 ns
    * - both steering switches off as the copy leaves INT
-     - 6.16 ns
-     - 6.17 ns
-     - 6.72 ns
+     - 5.81 ns
+     - 5.81 ns
+     - 6.32 ns
      - 2.08 to 2.27 ns
      - 0 to 10 ns
    * - both sink switches off as the sink moves into INT
-     - 5.68 ns
-     - 6.02 ns
-     - 6.93 ns
+     - 3.93 ns
+     - 4.32 ns
+     - 5.07 ns
      - 1.46 to 1.84 ns
      - 0 to 10 ns
    * - both sink switches off as the sink leaves INT
-     - 4.60 ns
-     - 5.01 ns
-     - 5.79 ns
+     - 4.72 ns
+     - 4.72 ns
+     - 5.35 ns
      - 1.45 to 1.85 ns
      - 0 to 10 ns
    * - sink current into INT from 0.5 us after the switch, against its settled value
-     - 0.0066%
-     - 0.0095%
-     - 0.0113%
+     - 0.019%
+     - 0.022%
+     - 0.024%
      - 0.018 to 0.028%
      - at most 0.1%
    * - comparator term of the gain error at 10 nA, magnitude
-     - 0.00095%
-     - 0.0020%
-     - 0.0021%
-     - 0.0009 to 0.0025%
+     - 0.0008%
+     - 0.0038%
+     - 0.0038%
+     - 0.0024 to 0.0051% (typ, fast)
      - at most 0.05%
    * - comparator term at 100 nA
-     - 0.00034%
-     - 0.00056%
-     - 0.00056%
-     - 0.0004 to 0.0005%
+     - 0.00022%
+     - 0.00030%
+     - 0.00035%
+     - 0.00039 to 0.00060% (typ, fast)
      - at most 0.05%
    * - comparator term at 750 nA
-     - 0.00007%
-     - 0.00012%
-     - 0.00012%
-     - 0.0001%
+     - 0.000019%
+     - 0.000038%
+     - 0.000038%
+     - 0.000050 to 0.000072% (typ, fast)
      - at most 0.05%
    * - dummy-node follower phase margin, zero input
-     - 75.3 deg
-     - 75.4 deg
-     - 75.5 deg
+     - 74.5 deg
+     - 74.6 deg
+     - 74.8 deg
      - not run
      - at least 45 deg
    * - dummy-node follower phase margin, full copy on DUM
-     - 77.4 deg
-     - 77.5 deg
-     - 77.7 deg
+     - 76.1 deg
+     - 76.4 deg
+     - 76.6 deg
      - not run
      - at least 45 deg
    * - comparator edges over five threshold crossings
@@ -542,10 +542,10 @@ Rows of the design's own, extracted core:
      - not run
      - at most 0.2 nS
    * - zero-input residue, 10 mismatch seeds a corner
-     - 14.8 nA
-     - 14.9 to 28.5 nA
-     - 28.7 nA
-     - 21.8 nA (nominal seed)
+     - 18.3 nA
+     - 18.3 to 26.3 nA
+     - 26.6 nA
+     - 21.2 to 21.3 nA (nominal seed, typ and fast)
      - at least 0 nA
    * - OVR at 1.2 uA, short setting
      - set
@@ -566,40 +566,40 @@ Rows of the design's own, extracted core:
      - not run
      - −66 to −34 nA
    * - electrode current less Is at the signal conversion's start, after 2 ms with CLK held
-     - −0.31 nA
-     - −0.29 nA
-     - −0.23 nA
-     - −0.17 to −0.10 nA
+     - 1.99 nA
+     - 2.08 nA
+     - 2.10 nA
+     - 1.00 to 1.03 nA (typ, fast)
      - −5 to +5 nA
    * - long count at 100 nA, mean plus three sigma over 30 seeds, typical corner
      - 
-     - 286.2
+     - 277.2
      - 
-     - 278.1
+     - 275.9
      - at most 299
    * - front end and mirror current noise per long conversion at 100 nA, estimate
-     - X
-     - X
-     - X
-     - X
+     - 0.203 nA rms
+     - 0.214 nA rms
+     - 0.234 nA rms
+     - 0.206 to 0.239 nA rms
      - at most 0.3 nA rms
    * - OTA's input noise density at 1 kHz, WE less XF in closed loop, estimate
-     - X
-     - X
-     - X
-     - X
+     - 17.0 nV/√Hz
+     - 17.8 nV/√Hz
+     - 19.1 nV/√Hz
+     - 17.0 to 19.1 nV/√Hz
      - at most 14 nV/√Hz (not met)
    * - double-layer current 20 ms after the supply ramp, VDDD up and held at zero, magnitude
-     - X
-     - X
-     - X
-     - X
+     - 0.018 nA
+     - 0.028 nA
+     - 0.034 nA
+     - 0.028 to 0.033 nA
      - at most 0.05 nA
    * - analog power at 3.3 V, typical corner
      - 
-     - X
+     - 42.9 uW
      - 
-     - X
+     - 42.9 uW
      - at most 45 uW
 
 The sequencer's rows come from the logic and flow benches of the same run.
@@ -621,16 +621,16 @@ The sequencer's rows come from the logic and flow benches of the same run.
      - 0
      - 0
    * - setup slack, slow Liberty (1.08 V, 125 C), 5% derate
-     - 198.1 ns
+     - 198.2 ns
      - at least 0
    * - hold slack, slow Liberty
-     - 0.37 ns
+     - 0.24 ns
      - at least 0
    * - setup slack, fast Liberty (1.32 V, −40 C), 5% derate
      - 199.0 ns
      - at least 0
    * - hold slack, fast Liberty
-     - 0.093 ns
+     - 0.095 ns
      - at least 0
    * - power at 4 MHz, typical Liberty (1.2 V, 25 C), activity of back-to-back long conversions
      - 11.8 uW
@@ -648,24 +648,24 @@ The model's parameters at each corner, from the same run:
      - Fast
    * - INT's capacitance
      - 50.15 pF
-     - 55.14 pF
-     - 45.15 pF
+     - 55.15 pF
+     - 45.16 pF
    * - reset pedestal, INT at the window's start less VTH
      - 49.84 mV
      - 49.90 mV
      - 49.77 mV
    * - zero-input residue at VRST, nominal seed
-     - 22.45 nA
-     - 22.37 nA
-     - 22.57 nA
+     - 21.98 nA
+     - 21.98 nA
+     - 22.00 nA
    * - copy gain at VRST
      - 1.00004
      - 1.00007
-     - 1.00002
+     - 1.00001
    * - copy gain's change with INT
-     - −0.0075%/V
-     - −0.0094%/V
-     - −0.0067%/V
+     - −0.0074%/V
+     - −0.0072%/V
+     - −0.0060%/V
    * - sink current at VTH
      - 0.99995 uA
      - 0.99994 uA
@@ -675,9 +675,9 @@ The model's parameters at each corner, from the same run:
      - 0.025%/V
      - 0.030%/V
    * - sink turn-on, as lost discharge time
-     - 4.9 ns
-     - 3.1 ns
-     - 6.5 ns
+     - 10.5 ns
+     - 8.4 ns
+     - 12.4 ns
    * - comparator delay after INT crosses VTH
      - 272.7 ns
      - 281.1 ns

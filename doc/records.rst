@@ -59,6 +59,14 @@ benches step at most 10 ns. ``time signoff sim signoff/leoslope.toml conversion
 --corner typ`` took 130 s for its four conversions (zero, 10, 100 and 750 nA),
 about 32 s a conversion, within the 40 s that the CI budget assumes.
 
+The whole ``.ci/run`` on a clean clone of commit 8f1f261, with CI=true and an
+empty HOME (``time bash .ci/run``), took 28 min 17 s of wall time and
+146 min 46 s of user CPU time on 8 cores. It runs ``make conversion`` first and
+then ``make test``. The channel's rows took 1140 s and its four planted faults
+393 s, and the startup bench's two 25 ms power-ups, the noise bench and the
+larger front end account for most of the growth. On a 2-core machine that CPU
+time would take about 75 minutes, an estimate that was not run.
+
 The whole ``.ci/run`` on a clean clone of commit ed3df72, with CI=true and an
 empty HOME, took 15 min 20 s of wall time and 84 min 11 s of user CPU time on
 8 cores (``time bash .ci/run``). It runs the three drawn blocks' configurations
@@ -239,12 +247,13 @@ moved every bias current by the change of length and the electrode bias up by
 15 mV, and was not kept. The ota_noise_1khz row stands in the pending list
 with these figures.
 
-Start-up, with the startup bench on the extracted core: the bypass opens 7.1,
-5.8 and 8.7 ms after the supply ramp at typical, slow and fast, the bias is
-within 1 mV by 6.1, 7.5 and 5.5 ms, and the double-layer current 20 ms after the
-ramp is 0.023, 0.020 and 0.029 nA (limit 0.05 nA), the same to 3 pA with VDDD
-up and with VDDD held at zero (``signoff sim signoff/leoslope.toml startup
---corner typ,slow,fast``).
+Start-up, with the startup bench on the extracted core in CI's run of commit
+8f1f261: the bypass opens 7.1, 5.8 and 8.7 ms after the supply ramp at typical,
+slow and fast, the bias is within 1 mV by 6.1, 7.5 and 5.5 ms, and the
+double-layer current 20 ms after the ramp is 0.028, 0.018 and 0.034 nA (limit
+0.05 nA), the worse of VDDD up and VDDD held at zero, which differ by at most
+6 pA. At the slow corner the bypass opens before the electrode has charged, and
+the current at 20 ms is still the smallest of the three.
 
 Power at typical, 3.3 V, 100 nA, idle (an operating point with each block on a
 supply of its own, schematics):

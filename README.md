@@ -48,11 +48,16 @@ logic input, so a meter must wait 20 ms after power-up before the first zero.
 
 ## Results
 
-All figures are from `signoff run signoff/leoslope.toml` and the three drawn
-blocks' configurations on commit RUNCOMMIT, at the typical, slow (ss, 3.0 V,
-0 C) and fast (ff, 3.6 V, 70 C) corners, with fixed mismatch seeds where a row
-has samples. The worst value is given with where it occurred. doc/datasheet.rst
-gives each row's least, typical and greatest value.
+All figures are from one `.ci/run` in a clean clone of commit 8f1f261, at the
+typical, slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C) corners, with fixed
+mismatch seeds where a row has samples. The worst value is given with where it
+occurred. The three drawn blocks' configurations ended `SIGNOFF PASS`, and the
+channel's ended `SIGNOFF OPEN`, because its only failed row, the OTA's input
+noise density, stands in the pending list; it is not signed off. The run took
+28 min 17 s of wall time and 146 min 46 s of user CPU time on 8 cores.
+doc/datasheet.rst gives each row's least, typical and greatest value and, for
+the rows that the drawn core can move, the same row on the drawn blocks'
+schematics.
 
 The drawn core (leo_frontend, leo_mirror and leo_sink) is simulated as extracted
 from its layout in every row below, and the other blocks (leo_bias, leo_filter,
@@ -120,7 +125,7 @@ Rows of the project's own, from the same run of signoff/leoslope.toml:
 | long count at 100 nA, mean + 3 sigma of 30 seeds | at most 299 | 277.2 | typ |
 | front end's noise per long conversion at 100 nA | at most 0.3 nA rms | 0.234 nA rms (0.203 to 0.234) | fast (estimate) |
 | OTA's input noise density at 1 kHz | at most 14 nV/√Hz | 19.1 nV/√Hz (17.0 to 19.1), not met, pending | fast (estimate) |
-| double-layer current 20 ms after the supply ramp, VDDD up and held at zero | at most 0.05 nA | 0.029 nA (0.020 to 0.029) | fast |
+| double-layer current 20 ms after the supply ramp, VDDD up and held at zero | at most 0.05 nA | 0.034 nA (0.018 to 0.034) | fast |
 | analog power at 3.3 V | at most 45 uW | 42.9 uW | typ |
 | sequencer's power at 4 MHz | at most 15 uW | 11.8 uW | typical Liberty |
 
