@@ -789,7 +789,7 @@ so a drawn block and its schematic cannot drift apart. Each passes DRC with no
 error and LVS with a match, in signoff/leo_frontend.toml, leo_mirror.toml and
 leo_sink.toml.
 
-The filter node xf sits near 1e11 ohm, so it takes the lowest lane of both
+The filter node xf sits behind about 2e11 ohm, so it takes the lowest lane of both
 input-pair rows, and the pseudo-resistor and bypass switch are placed at the end
 of the PMOS pair's row. No lane or strap of the switching nets (byp, bypb, dly
 and dn) runs beside it.
