@@ -243,6 +243,5 @@ def test_activity_bench_without_a_vcd_fails(tmp_path, monkeypatch):
     bench.write_text('module silent_tb;\n    initial $display("ACTIVITY conversions = 4 clocks = 8874 result = 205");\n'
                      'endmodule\n')
     monkeypatch.setattr(flow, "ACTIVITY_BENCH", bench)
-    monkeypatch.setattr(flow, "ACTIVITY_SOURCES", [])
     with pytest.raises(flow.FlowError, match="no VCD"):
         flow.write_activity(tmp_path)

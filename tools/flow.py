@@ -10,6 +10,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from leoslope.logic import LogicError, simulate  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "leoslope_seq.sdc"
 DESIGN = "leoslope_seq"
@@ -17,7 +21,6 @@ PLATFORM = "ihp-sg13g2"
 
 # switching activity from back-to-back long conversions on the RTL
 ACTIVITY_BENCH = ROOT / "tb" / "leoslope_activity_tb.sv"
-ACTIVITY_SOURCES = [ROOT / "rtl" / "leoslope_seq.sv", ROOT / "rtl" / "sg13g2_lgcp_1.sv"]
 ACTIVITY_SCOPE = ("leoslope_activity_tb", "dut")
 ACTIVITY_CLOCK = "CLK"
 
@@ -217,20 +220,11 @@ def read_activity_report(text):
 
 def write_activity(work):
     """Runs the activity bench in Icarus; returns the VCD's path."""
-    image = work / "activity.vvp"
     vcd = work / "activity.vcd"
-    for name in ("iverilog", "vvp"):
-        if shutil.which(name) is None:
-            raise FlowError(f"{name} is not on PATH")
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(ACTIVITY_BENCH),
-                            *map(str, ACTIVITY_SOURCES)], capture_output=True, text=True)
-    if build.returncode != 0:
-        raise FlowError(f"the activity bench does not compile:\n{build.stdout}{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(image), f"+vcd={vcd}"], capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    (work / "activity.log").write_text(output)
-    if run.returncode != 0:
-        raise FlowError(f"the activity bench exits with {run.returncode}:\n{output[-2000:]}")
+    try:
+        output = simulate(work, ACTIVITY_BENCH, "activity", [f"+vcd={vcd}"])
+    except LogicError as error:
+        raise FlowError(f"the activity bench: {error}") from None
     read_activity_report(output)
     if not vcd.is_file() or vcd.stat().st_size == 0:
         raise FlowError(f"the activity bench left no VCD at {vcd}")
