@@ -15,5 +15,5 @@ $(COSIM_LIB): $(COSIM_SOURCES) $(LOGIC_ROOT)/mk/logic.mk
 	mkdir -p $(COSIM_DIR)
 	ln -s $(LOGIC_ROOT)/rtl/leoslope_cosim.sv $(COSIM_DIR)/leoslope_cosim.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- -j 2 --top-module leoslope_cosim \
-		leoslope_cosim.v $(LOGIC_ROOT)/rtl/leoslope_seq.sv $(LOGIC_ROOT)/rtl/sg13g2_lgcp_1.sv < /dev/null
+		leoslope_cosim.v $(filter-out %/leoslope_cosim.sv,$(COSIM_SOURCES)) < /dev/null
 	test -f $@
