@@ -4,6 +4,7 @@ frontend operating points at 0, 1 nA and 750 nA
 .include ../cells/leo_bias.spice
 .include ../cells/leo_mirror.spice
 .include ../cells/leo_filter.spice
+.include ../cells/leo_series.spice
 
 * supply and bias
 vdda vdda 0 {vdd}
@@ -21,7 +22,8 @@ cdl el sol 100n
 isen el sol dc 0
 
 * input stage, loop closed as in the top level
-xfe we re xf ng ng ndi nbias pbias pcas vdda 0 leo_frontend
+xfe ws re xf ng ng ndi nbias pbias pcas vdda 0 leo_frontend
+xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 vmi nd ndi 0
 
@@ -32,7 +34,7 @@ vdum dum 0 0.75
 
 * start near the working point, because a cold operating point at the slow
 * corner does not always converge
-.nodeset v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
+.nodeset v(ws)=1.0 v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
 .control
 set num_threads=1
 set failed = 0

@@ -16,7 +16,8 @@ cdl el sol 100n
 isen el sol dc 100n ac 1
 
 * input stage, loop closed as in the top level
-xfe we re xf ng ng ndi nbias pbias pcas vdda 0 leo_frontend
+xfe ws re xf ng ng ndi nbias pbias pcas vdda 0 leo_frontend
+xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 vmi nd ndi 0
 
@@ -31,7 +32,7 @@ hout out 0 vint 1
 * name the sparse solver, because KLU gives wrong noise densities
 .option sparse
 
-.nodeset v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
+.nodeset v(ws)=1.0 v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
 .control
 set num_threads=1
 
@@ -53,7 +54,7 @@ if leak lt 1p
 
   * the ota's input-referred density, as we less xf, which the loop holds
   * together well above 1 khz
-  noise v(we,xf) isen dec 1 1k 1k 1
+  noise v(ws,xf) isen dec 1 1k 1k 1
   setplot noise3
   let ota_density_1khz_nv = 1e9 * onoise_spectrum
   print ota_density_1khz_nv

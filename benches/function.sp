@@ -34,7 +34,7 @@ xdut we re iref vth vrst rst inten dis cmp vdda vddd 0 leoslope_analog
 * follower's level. Without them the operating point at the slow corner fails,
 * and ngspice's transient fallback leaves the double layer uncharged and the
 * input stage slewing.
-.nodeset v(we)=1.0 v(wei)=1.0 v(el)=1.0 v(xdut.dum)=0.64 v(xdut.xsink.drain)=0.64
+.nodeset v(xdut.ws)=1.0 v(we)=1.0 v(wei)=1.0 v(el)=1.0 v(xdut.dum)=0.64 v(xdut.xsink.drain)=0.64
 
 * sequencer in d_cosim, outputs through a cell's drive
 .model sequencer d_cosim simulation="$ROOT/build/cosim/leoslope_cosim.so" delay=100p
@@ -53,16 +53,16 @@ rdis dis_q dis 2k
 
 * microcontroller side, 4 MHz with 1 ns edges
 vclk0 clk clk1 pulse(0 {vddd} 1.245e-07 1n 1n 124n 250n 311)
-vclk1 clk1 0 pulse(0 {vddd} 0.00207912 1n 1n 124n 250n 311)
+vclk1 clk1 0 pulse(0 {vddd} 0.00807912 1n 1n 124n 250n 311)
 vrst_n rst_n 0 pwl(0 0 300n 0 301n {vddd})
 vlong long 0 0
 vzero zero 0 pwl(0 0 5.25e-07 0 5.26e-07 {vddd} 7.25e-07 {vddd} 7.26e-07 0)
-vstart start 0 pwl(0 0 5.25e-07 0 5.26e-07 {vddd} 7.25e-07 {vddd} 7.26e-07 0 0.002079525 0 0.002079526 {vddd} 0.002079725 {vddd} 0.002079726 0)
+vstart start 0 pwl(0 0 5.25e-07 0 5.26e-07 {vddd} 7.25e-07 {vddd} 7.26e-07 0 0.008079525 0 0.008079526 {vddd} 0.008079725 {vddd} 0.008079726 0)
 
 .control
 set num_threads=1
 save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ovr udr zvalid done i(vwe)
-tran 5n 0.00215687 0 250n
+tran 5n 0.00815687 0 1e-06
 let last = length(time) - 1
 let result = 0
 let weight = 1
@@ -78,7 +78,7 @@ let ovr_flag = ovr[last] gt 0.6
 let udr_flag = udr[last] gt 0.6
 let zvalid_flag = zvalid[last] gt 0.6
 let done_flag = done[last] gt 0.6
-meas tran we_current find i(vwe) at=0.00208388
+meas tran we_current find i(vwe) at=0.00808387
 let we_error = (we_current - 7.5e-07) * 1e9
 let reading = result * 7.8125
 if done_flag eq 1 and zvalid_flag eq 1

@@ -10,7 +10,8 @@ xsink iref int dum dish disbh ncas vdda 0 leo_sink
 xmir nd int dum intenh intenbh nbias ncas pcas vdda 0 leo_mirror
 xint int dum dum vrst rsth rstbh pbias vdda 0 leo_integrator
 xcmp int vth cmp nbias pbias vdda vddd 0 leo_comparator
-xfe we re xf ng ng nd nbias pbias pcas vdda 0 leo_frontend
+xfe ws re xf ng ng nd nbias pbias pcas vdda 0 leo_frontend
+xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 vdish dish 0 0
 vdisbh disbh 0 {vdd}
@@ -32,7 +33,7 @@ isen el sol dc 100n
 vforce int 0 dc 0.8
 
 * start near the working point, as frontend_dc does
-.nodeset v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
+.nodeset v(ws)=1.0 v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
 .control
 set num_threads=1
 dc vforce 0.8 2.3 1.5

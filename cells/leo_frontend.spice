@@ -138,21 +138,50 @@ xnb6 ob we sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xnb7 ob we sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xnb8 ob we sn vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
-* output mirror for the tails' difference, long so that oa sits above sn
+* branch loads, each branch's net current into its own diode, long so that
+* oa and ob sit above sn
 xdm1 oa oa dm vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdm2 dm oa vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmm1 ob oa mm vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmm2 mm oa vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdb1 ob ob db vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdb2 db ob vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* dominant pole on ob
-xcc1 vss ob vss vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcc2 vss ob vss vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcc3 vss ob vss vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcc4 vss ob vss vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* each branch copied at about 1:40 onto oc, so the compensation sees a fortieth of
+* the pairs' transconductance while their noise stays as it is
+xoa1 oc oa oa1 vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xoa2 oa1 oa oa2 vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xoa3 oa2 oa oa3 vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xoa4 oa3 oa oa4 vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xoa5 oa4 oa vss vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xob1 op ob ob1 vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xob2 ob1 ob ob2 vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xob3 ob2 ob ob3 vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xob4 ob3 ob ob4 vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xob5 ob4 ob vss vss sg13_hv_nmos w=0.6u l=20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* follower lifts ob by a pmos vsg to mi's gate, 0.3 uA
+* ob's copy turned up into oc, four in series a side against flicker and
+* offset at about 20 nA, small enough that op's pole stays near 200 kHz
+xop1 op op op1 vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xop2 op1 op op2 vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xop3 op2 op op3 vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xop4 op3 op vdda vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoc1 oc op oc1 vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoc2 oc1 op oc2 vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoc3 oc2 op oc3 vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoc4 oc3 op vdda vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* dominant pole on oc, near 25 kHz with the copies' 4 uS; pmos gates in strong
+* inversion to vdda, 3.6 pF each
+xcm1 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xcm2 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xcm3 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xcm4 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xcm5 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xcm6 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xcm7 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+
+* follower lifts oc by a pmos vsg to mi's gate, 0.3 uA
 xfs ng pbias vdda vdda sg13_hv_pmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xfo vss ob ng ng sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xfo vss oc ng ng sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * common-gate input, weak inversion up to 950 nA
 xmi nd mg we vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u

@@ -12,7 +12,8 @@ xbias iref nbias pbias ncas pcas vdda vss leo_bias
 xsink iref int dum dish disbh ncas vdda vss leo_sink
 
 * input stage and copy; ng is the loop's break point in loop_ac
-xfe we re xf ng ng nd nbias pbias pcas vdda vss leo_frontend
+xfe ws re xf ng ng nd nbias pbias pcas vdda vss leo_frontend
+xrs ws we vss leo_series
 xflt xf re vss leo_filter
 xmir nd int dum intenh intenbh nbias ncas pcas vdda vss leo_mirror
 

@@ -48,11 +48,12 @@ rre sol re 1k
 rwe we el 2k
 cdl el sol 100n
 isen el sol dc {current}
-xfe we re xf ng ng nd nbias pbias pcas vdda 0 leo_frontend
+xfe ws re xf ng ng nd nbias pbias pcas vdda 0 leo_frontend
+xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 """
 
-NODESET = ".nodeset v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78\n"
+NODESET = ".nodeset v(ws)=1.0 v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78\n"
 
 # the electrode current must flow exactly through the 2 kohm, or a point is no dc solution
 ELECTRODE_CHECK = """\

@@ -35,7 +35,7 @@ xdut we re iref vth vrst rst inten dis cmp vdda vddd 0 leoslope_analog
 * follower's level. Without them the operating point at the slow corner fails,
 * and ngspice's transient fallback leaves the double layer uncharged and the
 * input stage slewing.
-.nodeset v(we)=1.0 v(wei)=1.0 v(el)=1.0 v(xdut.dum)=0.64 v(xdut.xsink.drain)=0.64
+.nodeset v(xdut.ws)=1.0 v(we)=1.0 v(wei)=1.0 v(el)=1.0 v(xdut.dum)=0.64 v(xdut.xsink.drain)=0.64
 
 * sequencer in d_cosim, outputs through a cell's drive
 .model sequencer d_cosim simulation="$ROOT/build/cosim/leoslope_cosim.so" delay=100p

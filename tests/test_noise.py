@@ -90,6 +90,19 @@ def test_device_names_leave_out_parts():
     assert sorted(noise.device_totals(columns)) == ["rwe", "xfe.xd1"]
 
 
+def test_spaced_resistor_parts_read_as_one_column(tmp_path):
+    header = ("frequency frequency inoise_spectrum onoise_n.xrs.xrs.nr1 "
+              "onoise_n.xrs.xrs.nr1_body 1/f noise onoise_n.xrs.xrs.nr1_end 1 parasitic shot noise "
+              "onoise_rwe onoise_spectrum")
+    rows = ["1e+00 1e+00 2e-12 3e-12 1e-13 2e-14 4e-12 7e-12", "1e+01 1e+01 2e-12 3e-12 1e-13 2e-14 4e-12 7e-12"]
+    path = tmp_path / "noise.txt"
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+    frequencies, columns = noise.read_densities(str(path))
+    assert "onoise_n.xrs.xrs.nr1_body 1/f noise" in columns
+    assert columns["onoise_n.xrs.xrs.nr1_end 1 parasitic shot noise"][0] == pytest.approx(2e-14)
+    assert sorted(noise.device_totals(columns)) == ["rwe", "xrs.xrs.nr1"]
+
+
 def test_missing_file_fails(tmp_path, monkeypatch):
     assert run(monkeypatch, tmp_path) == 1
     with pytest.raises(noise.NoiseError):

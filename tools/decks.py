@@ -17,7 +17,11 @@ from leoslope.timing import SWEEP_NANOAMPS  # noqa: E402
 # a conversion request is taken on the third clock edge after reset
 START_EDGE = 2
 FIRST_EDGE = 125e-9
-HOLD = 2e-3
+# the clock's edges bound the step while it runs, so this longer limit only
+# shortens the hold with CLK stopped
+HOLD_STEP = 1e-6
+# eight of the electrode's time constants, (2 kohm + 8 kohm) x 100 nF
+HOLD = 8e-3
 # one count in nA: 1 uA over the integrate clocks
 LSB = {setting: 1e3 / integrate_clocks(setting) for setting in (False, True)}
 
@@ -55,7 +59,7 @@ xdut we re iref vth vrst rst inten dis cmp vdda vddd 0 leoslope_analog
 * follower's level. Without them the operating point at the slow corner fails,
 * and ngspice's transient fallback leaves the double layer uncharged and the
 * input stage slewing.
-.nodeset v(we)=1.0 v(wei)=1.0 v(el)=1.0 v(xdut.dum)=0.64 v(xdut.xsink.drain)=0.64
+.nodeset v(xdut.ws)=1.0 v(we)=1.0 v(wei)=1.0 v(el)=1.0 v(xdut.dum)=0.64 v(xdut.xsink.drain)=0.64
 
 * sequencer in d_cosim, outputs through a cell's drive
 .model sequencer d_cosim simulation="$ROOT/build/cosim/leoslope_cosim.so" delay=100p
@@ -183,7 +187,7 @@ def function(title, current, figure, long=False):
     integrate_start = edge(resume + START_EDGE + 1 + RESET_CLOCKS)
     text += "\n.control\nset num_threads=1\n"
     text += "save r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ovr udr zvalid done i(vwe)\n"
-    text += f"tran 5n {stop:.6g} 0 250n\n"
+    text += f"tran 5n {stop:.6g} 0 {HOLD_STEP:g}\n"
     text += READ_RESULT
     text += f"meas tran we_current find i(vwe) at={integrate_start:.6g}\n"
     text += f"let we_error = (we_current - {current:g}) * 1e9\n"
@@ -225,7 +229,7 @@ def range_bench(title):
             ("-50n", "result_m50na_na", "reading")]
     for current, figure, vector in runs:
         text += f"alterparam sensor={current}\nreset\n"
-        text += f"tran 5n {stop:.6g} 0 250n\n"
+        text += f"tran 5n {stop:.6g} 0 {HOLD_STEP:g}\n"
         text += READ_RESULT
         text += f"let reading = result * {LSB[False]:.10g}\n"
         text += "if done_flag eq 1\n"

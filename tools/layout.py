@@ -37,8 +37,10 @@ ROWS = {
         [("pmos", ["xrr", "xrf", "xrw", "xbd", "xbs"]), ("pmos", ["xrv"]),
          ("pmos", ["dummy:xpa*", ("xpa*", "xpb*"), "dummy:xpa*"]), ("pmos", ["xfo"])],
         [("nmos", ["xd2"]), ("nmos", ["dummy:xna*", ("xna*", "xnb*"), "dummy:xna*"]), ("nmos", ["xmi"])],
-        [("nmos", ["xd1", "xtn*", "xdm*", "xmm*", "xcc*"])],
-        [("nmos", ["xk*"])],
+        [("nmos", ["xd1", "xtn*", "xdm*", "xdb*"])],
+        [("nmos", ["xk*"]), ("pmos", ["xop*", "xoc*"])],
+        [("nmos", ["xoa*", "xob*"])],
+        [("pmos", ["xcm*"])],
     ],
 }
 
