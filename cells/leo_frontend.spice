@@ -170,14 +170,14 @@ xoc3 oc2 op oc3 vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoc4 oc3 op vdda vdda sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * dominant pole on oc, near 25 kHz with the copies' 4 uS; pmos gates in strong
-* inversion to vdda, 3.6 pF each
-xcm1 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xcm2 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xcm3 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xcm4 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xcm5 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xcm6 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xcm7 vdda oc vdda vdda sg13_hv_pmos w=40u l=20u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* inversion to vdda, 3.6 pF each, each short enough to sit between two tap columns
+xcm1 vdda oc vdda vdda sg13_hv_pmos w=50u l=16u as=17p ad=17p ps=100.68u pd=100.68u
+xcm2 vdda oc vdda vdda sg13_hv_pmos w=50u l=16u as=17p ad=17p ps=100.68u pd=100.68u
+xcm3 vdda oc vdda vdda sg13_hv_pmos w=50u l=16u as=17p ad=17p ps=100.68u pd=100.68u
+xcm4 vdda oc vdda vdda sg13_hv_pmos w=50u l=16u as=17p ad=17p ps=100.68u pd=100.68u
+xcm5 vdda oc vdda vdda sg13_hv_pmos w=50u l=16u as=17p ad=17p ps=100.68u pd=100.68u
+xcm6 vdda oc vdda vdda sg13_hv_pmos w=50u l=16u as=17p ad=17p ps=100.68u pd=100.68u
+xcm7 vdda oc vdda vdda sg13_hv_pmos w=50u l=16u as=17p ad=17p ps=100.68u pd=100.68u
 
 * follower lifts oc by a pmos vsg to mi's gate, 0.3 uA
 xfs ng pbias vdda vdda sg13_hv_pmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
