@@ -102,7 +102,9 @@ foreach index 1 2 3 4 5
     set failed = 1
     echo "loop_ac: no crossover in the case of $file"
   end
+  * cph may start a turn away from the principal phase, so the margin is wrapped
   let pm = 180 + phase_c
+  let pm = pm - 360 * floor((pm + 180) / 360)
   let fc_khz = 1e-3 * fc
   let dc_gain = gain[0]
   let slot = $index - 1
