@@ -179,6 +179,13 @@ xcm5 vdda oc vdda vdda sg13_hv_pmos w=50u l=16u as=17p ad=17p ps=100.68u pd=100.
 xcm6 vdda oc vdda vdda sg13_hv_pmos w=50u l=16u as=17p ad=17p ps=100.68u pd=100.68u
 xcm7 vdda oc vdda vdda sg13_hv_pmos w=50u l=16u as=17p ad=17p ps=100.68u pd=100.68u
 
+* output clamps, off while oc sits 0.1 to 0.2 V above ws as the loop holds
+* Each conducts once oc is more than a body-lifted threshold from ws, so the slow
+* ota never winds up to a rail while the electrode charges or catches up with a
+* step, and recovers in about a millisecond instead of seven.
+xlu oc oc we vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xld we we oc vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * follower lifts oc by a pmos vsg to mi's gate, 0.3 uA
 xfs ng pbias vdda vdda sg13_hv_pmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xfo vss oc ng ng sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
