@@ -125,3 +125,55 @@ def test_garbled_inl_line_fails(tmp_path, line):
 def test_plot_without_its_runs_fails(tmp_path):
     assert figures.main(["--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out"), "inl"]) == 1
     assert not (tmp_path / "out" / "inl.png").exists()
+
+
+def write_resistance_run(folder, table=None, log="pm_open_deg = 63.1415\ncrossover_open_khz = 13.3419\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    if table is None:
+        table = (" resistance pm_1na_deg pm_750na_deg crossover_1na_khz crossover_750na_khz\n"
+                 " 2e2 76.87 84.77 0.823 2.776\n 2e3 80.65 85.47 0.977 3.243\n 1e6 77.40 79.30 12.34 13.60\n")
+    (folder / "loop_resistance.txt").write_text(table)
+    if log is not None:
+        (folder / "pin_open.log").write_text(log)
+
+
+def test_resistance_margins_are_read(tmp_path):
+    write_resistance_run(tmp_path)
+    resistances, columns, open_margin = figures.resistance_margins(str(tmp_path))
+    assert resistances == [200, 2000, 1e6]
+    assert columns["pm_1na_deg"] == [76.87, 80.65, 77.40]
+    assert columns["pm_750na_deg"] == [84.77, 85.47, 79.30]
+    assert open_margin == 63.1415
+
+
+def test_resistance_margins_without_the_open_pin_fail(tmp_path):
+    write_resistance_run(tmp_path, log=None)
+    with pytest.raises(figures.FigureError):
+        figures.resistance_margins(str(tmp_path))
+    write_resistance_run(tmp_path, log="crossover_open_khz = 13.3419\n")
+    with pytest.raises(figures.FigureError):
+        figures.resistance_margins(str(tmp_path))
+
+
+@pytest.mark.parametrize("table", [
+    " resistance pm_1na_deg crossover_1na_khz\n 2e2 76.87 0.823\n 2e3 80.65 0.977\n",
+    " resistance pm_1na_deg pm_750na_deg\n 2e2 76.87 84.77\n 2e3 80.65 85.4x\n",
+    " resistance pm_1na_deg pm_750na_deg\n 2e3 80.65 85.47\n 2e2 76.87 84.77\n",
+    " resistance pm_1na_deg pm_750na_deg\n 0 76.87 84.77\n 2e3 80.65 85.47\n",
+])
+def test_garbled_resistance_table_fails(tmp_path, table):
+    write_resistance_run(tmp_path, table=table)
+    with pytest.raises(figures.FigureError):
+        figures.resistance_margins(str(tmp_path))
+
+
+def test_ohms_are_labelled_with_their_prefix():
+    assert [figures.ohms_label(ohms) for ohms in (200, 1e3, 2e3, 50e3, 200e3, 1e6)] == [
+        "200", "1k", "2k", "50k", "200k", "1M"]
+
+
+def test_resistance_plot_is_drawn(tmp_path):
+    write_resistance_run(tmp_path / "runs" / "loop_resistance_typ" / "spec" / "loop_resistance" / "typ")
+    out = tmp_path / "out"
+    assert figures.main(["--runs", str(tmp_path / "runs"), "--out", str(out), "loop_resistance"]) == 0
+    assert (out / "loop_resistance.png").stat().st_size > 0
