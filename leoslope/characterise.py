@@ -144,6 +144,84 @@ def pedestal_deck(header, analog, vddd):
     ])
 
 
+# the copy is steered into INT, held at VRST, as the sequencer does it, at two inputs
+STEER_TIMES = {"make": 1e-6, "stop": 12e-6}
+STEER_CURRENTS = {"0na": 0.0, "100na": 100e-9}
+# the settled copy must match the dc sweep's, or the run did not start from its operating point
+STEER_COPY_TOLERANCE = 0.1e-9
+
+
+def steering_deck(header, vddd):
+    """Current into INT as the mirror's output moves from DUM to INT, every block attached."""
+    t = STEER_TIMES
+    # no nodeset on dum: at the slow corner it leads the operating point to WE near RE, with the bypass closed
+    lines = [header, BIAS, ".param sensor=0\n", ELECTRODE.format(current="{sensor}"),
+             "xsink iref int dum dish disbh ncas vdda 0 leo_sink\nvdish dish 0 0\nvdisbh disbh 0 {vdd}\n",
+             "xli inten intenh intenbh vddd vdda 0 leo_levelup\n",
+             control_level("inten", vddd, False, [(t["make"], True)]),
+             "xmir nd int dum intenh intenbh nbias ncas pcas vdda 0 leo_mirror\n",
+             "xint int dum dum vrst rsth rstbh pbias vdda 0 leo_integrator\nvrsth rsth 0 0\nvrstbh rstbh 0 {vdd}\n",
+             "xcmp int vth cmp nbias pbias vdda vddd 0 leo_comparator\n",
+             "cwnb nbias 0 60f\ncwpb pbias vdda 60f\n",
+             "vvth vth 0 0.70\nvvrst vrst 0 0.75\nvint int 0 0.75\n", NODESET,
+             ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n",
+             "save i(vint) v(intenh) v(dum)\n"]
+    for label, current in STEER_CURRENTS.items():
+        lines.append(f"alterparam sensor={current:g}\nreset\ntran 2n {t['stop']:.9g} 0 10n\n")
+        lines.append(f"wrdata steer_{label}.txt i(vint) v(intenh) v(dum)\ndestroy all\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def trapezoid(times, values):
+    return float(numpy.sum(0.5 * (values[1:] + values[:-1]) * numpy.diff(times)))
+
+
+def steer_run(path, vdd, copy):
+    """Charge that INT gives up at the switch-over beyond an instant change of the copy, and DUM's level before it.
+
+    The copy flows on through vint, so vint's current is the copy once it is
+    steered in. copy is the dc sweep's copy at VRST for the run's input.
+    """
+    waveform = timing.read_waveform(path)
+    times = numpy.array(next(iter(waveform.values())))
+    into = numpy.array(timing.column(waveform, "i(vint)"))
+    make = timing.crossing(list(times), timing.column(waveform, "v(intenh)"), vdd / 2, "rise")
+    dum = timing.sample(times, timing.column(waveform, "v(dum)"), make - 0.1e-6)
+    stop = times[-1]
+
+    def span(start, end):
+        inside = (times > start) & (times < end)
+        grid = numpy.concatenate([[start], times[inside], [end]])
+        return grid, numpy.interp(grid, times, into)
+
+    before = trapezoid(*span(make - 0.9e-6, make - 0.1e-6)) / 0.8e-6
+    after = trapezoid(*span(stop - 1e-6, stop)) / 1e-6
+    if abs(after - copy) > STEER_COPY_TOLERANCE:
+        raise BenchError(f"{os.path.basename(path)}: the copy settles at {after:.6g} A, "
+                         f"the dc sweep gives {copy:.6g} A")
+    early, late = span(make - 50e-9, make), span(make, stop)
+    charge = -(trapezoid(early[0], early[1] - before) + trapezoid(late[0], late[1] - after))
+    return charge, dum
+
+
+def steering_terms(runs):
+    """Model terms from (input current, charge, DUM's level) of two runs: Q = Qc + Cs (VRST - DUM)."""
+    (low, low_charge, low_dum), (high, high_charge, high_dum) = sorted(runs)
+    rise = high_dum - low_dum
+    if not rise > 0:
+        raise BenchError(f"DUM does not rise with the copy ({1e3 * rise:.4g} mV)")
+    capacitance = (low_charge - high_charge) / rise
+    resistance = rise / (high - low)
+    level = low_dum - resistance * low
+    return {
+        "steer_charge": low_charge - capacitance * (model.VRST - low_dum),
+        "steer_capacitance": capacitance,
+        "dum_level": level,
+        "dum_resistance": resistance,
+    }
+
+
 SINK_NOISE = """\
 xsink iref int dum dish disbh ncas vdda 0 leo_sink
 vdish dish 0 {{vdd}}
@@ -316,7 +394,9 @@ def characterise(folder):
     # how well the fitted copy holds at every swept point, in percent of the current
     fitted = model.Parameters.from_mapping({**terms, "capacitance": 1.0, "pedestal": 0.0, "levels": [0, 3],
                                             "sink": [1, 1], "leak": [0, 0], "sink_delay": 0.0,
-                                            "comparator_delay": 0.0})
+                                            "comparator_delay": 0.0, "steer_charge": 0.0,
+                                            "steer_capacitance": 0.0, "dum_level": model.VRST,
+                                            "dum_resistance": 0.0})
     worst = 0.0
     for current, copy in zip(COPY_CURRENTS[1:], copies[1:]):
         if current < FIT_FROM:
@@ -335,6 +415,16 @@ def characterise(folder):
     ramp = (int_levels >= 0.8 - 1e-9) & (int_levels <= 2.3 + 1e-9)
     leak, conductance = fit_line(int_levels[ramp], -off[ramp], model.VRST)
     sink, sink_drop = fit_line(int_levels, -(on - off), VTH)
+
+    # charge shared at the switch-over into INT
+    run_deck(folder, "steer", steering_deck(header_text("model block run: copy steered into INT at VRST"), vddd))
+    steering = []
+    for label, current in STEER_CURRENTS.items():
+        copy = float(model.copy_current(fitted, current, model.VRST))
+        charge, dum = steer_run(os.path.join(folder, f"steer_{label}.txt"), vdd, copy)
+        figures[f"steer_charge_{label}_fc"] = 1e15 * charge
+        steering.append((current, charge, dum))
+    partial.update(steering_terms(steering))
 
     # pedestal, capacitance, sink turn-on and comparator delay
     run_deck(folder, "pedestal", pedestal_deck(header_text("model block run: reset pedestal and discharge"), analog, vddd))
@@ -393,6 +483,11 @@ def characterise(folder):
             frequencies, columns[noise.TOTAL] ** 2, model.window(False))),
         "capacitance_pf": 1e12 * parameters.capacitance,
         "pedestal_mv": 1e3 * parameters.pedestal,
+        "steer_charge_fc": 1e15 * parameters.steer_charge,
+        "steer_capacitance_ff": 1e15 * parameters.steer_capacitance,
+        "dum_level_mv": 1e3 * parameters.dum_level,
+        "dum_resistance_kohm": 1e-3 * parameters.dum_resistance,
+        "start_step_0na_mv": 1e3 * float(model.steer_charge(parameters, 0.0)) / parameters.capacitance,
         "residue_na": 1e9 * parameters.residue,
         "residue_slope_ns": 1e9 * parameters.residue_slope,
         "gain": parameters.gain,

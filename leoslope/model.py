@@ -1,6 +1,18 @@
 """Behavioural model of one conversion.
 
-INT starts at VTH plus the reset pedestal. Over the window it moves as
+INT starts at VTH plus the reset pedestal, less the charge that it gives up
+as the copy is steered into it:
+
+    V(0) = VTH + pedestal - Qs(Is) / C
+    Qs(Is) = Qc + Cs (VRST - Vdum(Is)),   Vdum(Is) = Vd + Rd Is
+
+While the copy runs to DUM, the mirror's output node sits at DUM's level, and
+the make-before-break switch-over joins it and DUM's side (together Cs) to INT,
+still at VRST. Qc is what the control lines couple in and the input loop gives
+back as it recovers. DUM rises with the copy, because the follower then sources
+less of the sink's current.
+
+Over the window INT moves as
 
     C dV/dt = Icopy(Is, V) - Ileak(V)
     Icopy(Is, V) = Ir + Gr u + Is A (1 + a1 u + a2 u^2 + ai Is),   u = V - VRST
@@ -37,7 +49,11 @@ class ModelError(ValueError):
 @dataclasses.dataclass(frozen=True)
 class Parameters:
     capacitance: float        # F, INT to ground
-    pedestal: float           # V, INT at the window's start less VTH
+    pedestal: float           # V, INT after the reset opens less VTH
+    steer_charge: float       # C, given up by INT at the switch-over besides the sharing
+    steer_capacitance: float  # F, joined to INT from DUM's level at the switch-over
+    dum_level: float          # V, DUM before the window at zero input
+    dum_resistance: float     # ohm, DUM's rise per ampere of input
     residue: float            # A, copy at zero input, INT at VRST
     residue_slope: float      # S, its change with INT
     gain: float               # copy gain at VRST and low current
@@ -71,6 +87,8 @@ class Parameters:
             raise ModelError("the INT levels must rise")
         if values["capacitance"] <= 0 or values["gain"] <= 0:
             raise ModelError("capacitance and gain must be positive")
+        if values["steer_capacitance"] < 0:
+            raise ModelError("the capacitance shared at the switch-over must not be negative")
         return cls(**values)
 
     @classmethod
@@ -107,11 +125,22 @@ def table(name, values):
 
 # the channel as designed: ideal copy and sink, the planned residue, pedestal and delay
 DESIGN = Parameters(
-    capacitance=50e-12, pedestal=0.05, residue=20e-9, residue_slope=0.0,
+    capacitance=50e-12, pedestal=0.05, steer_charge=0.0, steer_capacitance=0.0, dum_level=0.64,
+    dum_resistance=0.0, residue=20e-9, residue_slope=0.0,
     gain=1.0, gain_slope=0.0, gain_curvature=0.0, gain_current=0.0,
     levels=(0.0, 3.0), sink=(IREF, IREF), leak=(0.0, 0.0),
     sink_delay=0.0, comparator_delay=1e-6,
 )
+
+
+def steer_charge(p, current):
+    """Charge that INT gives up as the copy is steered into it, for each input current."""
+    dum = p.dum_level + p.dum_resistance * current
+    return p.steer_charge + p.steer_capacitance * (VRST - dum)
+
+
+def start_level(p, current):
+    return VTH + p.pedestal - steer_charge(p, current) / p.capacitance
 
 
 def copy_current(p, current, level):
@@ -140,7 +169,7 @@ def integrate(p, current, long):
     def slope(level):
         return (copy_current(p, current, level) - leak_current(p, level)) / p.capacitance
 
-    level = numpy.full(current.shape, VTH + p.pedestal)
+    level = numpy.broadcast_to(start_level(p, current), current.shape).astype(float)
     levels = [level]
     for _ in range(STEPS):
         k1 = slope(level)

@@ -5,7 +5,7 @@ import math
 import numpy
 import pytest
 
-from leoslope import characterise, model, noise
+from leoslope import characterise, model, noise, timing
 from leoslope.sequence import IREF, LATENCY_CLOCKS, PERIOD, SHORT_TIMEOUT, VTH
 
 IDEAL = dataclasses.replace(model.DESIGN, residue=0.0, comparator_delay=0.0)
@@ -125,6 +125,9 @@ def test_parameters_round_trip(tmp_path):
     {"levels": [3.0, 0.0]},
     {"leak": "0 0"},
     {"gain": 0.0},
+    {"steer_capacitance": -120e-15},
+    {"dum_level": "0.62"},
+    {"steer_charge": None},
 ])
 def test_garbled_parameter_fails(change):
     values = mapping(model.DESIGN)
@@ -137,6 +140,10 @@ def test_missing_or_unknown_parameter_fails():
     values = mapping(model.DESIGN)
     del values["residue"]
     with pytest.raises(model.ModelError, match="residue"):
+        model.Parameters.from_mapping(values)
+    values = mapping(model.DESIGN)
+    del values["steer_capacitance"]
+    with pytest.raises(model.ModelError, match="steer_capacitance"):
         model.Parameters.from_mapping(values)
     values = mapping(model.DESIGN)
     values["offset"] = 0.0
@@ -182,3 +189,70 @@ def test_saved_parameters_are_plain_json(tmp_path):
     path = tmp_path / "model.json"
     model.DESIGN.save(path)
     assert json.loads(path.read_text())["levels"] == [0.0, 3.0]
+
+
+SHARED = dict(steer_charge=1e-15, steer_capacitance=120e-15, dum_level=0.62, dum_resistance=0.0)
+
+
+def test_charge_shared_at_the_switch_over_shortens_the_discharge():
+    # INT gives up 1 fC + 120 fF x (0.75 - 0.62) V = 16.6 fC, which the 1 uA sink no longer has to remove
+    shared = dataclasses.replace(IDEAL, **SHARED)
+    assert model.steer_charge(shared, 0.0) == pytest.approx(16.6e-15, rel=1e-12, abs=0)
+    assert model.start_level(shared, 0.0) == pytest.approx(VTH + IDEAL.pedestal - 16.6e-15 / IDEAL.capacitance, rel=1e-12)
+    edges = model.edge_time(shared, numpy.array([0.0, 100e-9])) - model.edge_time(IDEAL, numpy.array([0.0, 100e-9]))
+    assert edges == pytest.approx([-16.6e-9, -16.6e-9], rel=1e-9, abs=0)
+
+
+def test_dum_rising_with_the_copy_reads_as_gain():
+    # DUM 24 mV higher at 100 nA leaves 120 fF x 24 mV = 2.88 fC more on INT, +0.09% of the 3.2 pC signal
+    shared = dataclasses.replace(IDEAL, **{**SHARED, "dum_resistance": 240e3})
+    read = model.reading(shared, numpy.array([100e-9]))[0]
+    assert read == pytest.approx(100e-9 * (1 + 120e-15 * 240e3 / model.window(False)), rel=1e-9, abs=0)
+    _, _, inl = model.nonlinearity(shared)
+    assert inl < 1e-9
+
+
+def write_steering_run(path, charge, give_back, copy, dum=0.62, make=1e-6, stop=12e-6, recovery=1.5e-6):
+    """A steering run: INT gives up charge in a 4 ns triangle at make, then the copy runs high and gives back give_back."""
+    times = numpy.unique(numpy.concatenate([
+        numpy.arange(0, stop + 1e-12, 10e-9),
+        make + numpy.arange(-1e-9, 5e-9, 0.05e-9),
+    ]))
+    into = numpy.where(times > make, copy + give_back / recovery * numpy.exp(-(times - make) / recovery), 0.0)
+    peak = charge / 2e-9
+    into -= numpy.interp(times, make + numpy.array([0, 2e-9, 4e-9]), [0, peak, 0], left=0, right=0)
+    steer = numpy.interp(times, [make - 0.5e-9, make + 0.5e-9], [0.0, 3.3])
+    with open(path, "w") as handle:
+        handle.write(" time i(vint) v(intenh) v(dum)\n")
+        for row in zip(times, into, steer, numpy.full(times.size, dum)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_steering_run_gives_the_charge_known_by_construction(tmp_path):
+    path = tmp_path / "steer_0na.txt"
+    write_steering_run(path, 17e-15, 0.6e-15, 22e-9)
+    charge, dum = characterise.steer_run(str(path), 3.3, 22e-9)
+    assert charge == pytest.approx(16.4e-15, rel=1e-3, abs=0)
+    assert dum == pytest.approx(0.62)
+
+
+def test_steering_run_from_a_wrong_operating_point_fails(tmp_path):
+    path = tmp_path / "steer_0na.txt"
+    write_steering_run(path, 17e-15, 0.6e-15, 2.8e-6)
+    with pytest.raises(characterise.BenchError, match="settles"):
+        characterise.steer_run(str(path), 3.3, 22e-9)
+    with pytest.raises(timing.WaveformError):
+        characterise.steer_run(str(tmp_path / "missing.txt"), 3.3, 22e-9)
+    path.write_text(" time i(vint) v(intenh) v(dum)\n0 0 0 0.62\n1e-9 0 nan 0.62\n")
+    with pytest.raises(timing.WaveformError):
+        characterise.steer_run(str(path), 3.3, 22e-9)
+
+
+def test_steering_terms_recover_the_sharing():
+    shared = dataclasses.replace(IDEAL, **{**SHARED, "dum_resistance": 213e3})
+    runs = [(current, float(model.steer_charge(shared, current)), 0.62 + 213e3 * current) for current in (100e-9, 0.0)]
+    terms = characterise.steering_terms(runs)
+    for name, value in {**SHARED, "dum_resistance": 213e3}.items():
+        assert terms[name] == pytest.approx(value, rel=1e-9, abs=0)
+    with pytest.raises(characterise.BenchError, match="DUM"):
+        characterise.steering_terms([(0.0, 17e-15, 0.62), (100e-9, 15e-15, 0.62)])
