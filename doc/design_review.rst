@@ -375,3 +375,138 @@ reviewer with no part in it.
        mirror_dc, sink_settle and steering at typ on the schematics; the
        conversion bench of the channel's signoff run on the quiet front end.
        The split was not made at the slow and fast corners.
+
+
+Review of the quiet bias
+------------------------
+
+The landed quiet front end was read from a clean CI run by one reviewer with no
+part in it, who worked each case on the landed netlists at typ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 29
+     - The power-on delay was a 0.5 pF capacitor lifted by VDDA's slope and
+       drained by about 25 pA, so it held the bypass closed only while VDDA
+       rose faster than about 50 V/s. On a 100 ms ramp the bypass opened at
+       45 ms with VDDA near 1.5 V, XF was left 206 mV below XR, the bias read
+       −7.7 mV and the double layer drew 24.8 nA 25 ms after the ramp.
+     - serious
+     - a VDDA level detector with hysteresis (leo_poweron) holds the delay's
+       capacitor at VDDA until it releases, and the delay counts from there;
+       the bypass stays open until VDDA falls below the lower threshold
+     - the startup bench ramps VDDA with IREF, RE and the bench levels over
+       10 us and 100 ms with VDDD up and over 10 us with VDDD held at zero, at
+       every corner; ``we_error_20ms`` is the worst double-layer current 20 ms
+       after each ramp's end
+   * - 30
+     - The input loop was stable only with a low-impedance electrode: −9.6 deg
+       with the WE pin open at 10 pF, 22.5 deg at 750 nA with a 20 kohm
+       electrode.
+     - serious
+     - an 8 kohm rppd (leo_series) between MI's source and the pin, with the
+       OTA sensing MI's source, and an OTA whose branches are copied at about
+       1:42 onto a 25 pF pole, a unity-gain frequency near 25 kHz
+     - rows ``loop_pm_open`` (20 pF), ``loop_pm_20k_1na`` and
+       ``loop_pm_20k_750na`` beside the locked loop rows; the datasheet's plot
+       of the margin against the electrode's series resistance
+   * - 31
+     - CI took 28 to 32 minutes on 8 cores, at the 30 minutes that the
+       specification aims at, before the new benches.
+     - moderate
+     - the hold before the signal conversion runs with a 1 us step limit,
+       because the stopped clock leaves nothing to resolve; the project's
+       longest bench (range) starts first; the time is recorded bench by bench
+       before and after (Recorded runs, Simulation time)
+     - CI's wall and CPU time recorded in Recorded runs, with the table of
+       tools/run_times.py
+   * - 32
+     - The model's agreement grew from 0.108% to 0.27% (0.44% on the zero
+       conversion) with the quiet front end, so a term was missing from the
+       model.
+     - moderate
+     - The missing term is the charge that INT shares at the make-before-break
+       switch-over into it. The mirror's output node and DUM's side (about
+       122 fF at DUM's 0.62 V) join INT at VRST as the reset opens and take
+       17.1 fC at zero and 14.5 fC at 100 nA at typ, before the reset can
+       resupply it. It grew from about 5 fC when the mirror was redrawn in
+       rows, because the new lanes couple less of the control lines' charge
+       back onto the output node, and not with the front end. The model now
+       takes Qs(Is) = Qc + Cs·(VRST − Vdum(Is)) from a block run of the
+       steering at zero and 100 nA at each corner.
+     - ``model_agreement`` (0.231%, 0.207% and 0.269% before, 0.014%, 0.006%
+       and 0.042% after at typ, slow and fast, model bench on the extracted
+       core with the front end of commit a6181c6); the model's tests of the
+       term
+
+
+Review of the plan for the trim, the start-up and the loop
+----------------------------------------------------------
+
+The plan for the strip-code trim, a start-up for every supply ramp, a loop for
+every electrode and the second working electrode was read by one reviewer with
+no part in it. The coupling figures of cases 36 and 37 were hand estimates,
+good to about a factor of two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 33
+     - Raising MI's standing current to 1 uA to open the loop's window raises
+       the zero-input residue to 100 nA, so a 100 nA long count becomes 430
+       clocks against the 300-clock time-out and the analog part draws
+       48.2 uW.
+     - serious
+     - Ib stays at 200 nA; the window comes from the 8 kohm series resistor
+       and the OTA's divided transconductance
+     - ``zero_residue``, ``long_timeout_margin`` and ``analog_power`` rows; the
+       loop rows of case 30; ``bias_change`` with the resistor's drop
+   * - 34
+     - Time-outs that scale with the trim's window let INT pass its ceiling
+       with OVR clear at code +31.
+     - serious
+     - the time-outs stay at 160 and 300 clocks at every code
+     - belongs to the strip-code trim, which is not built yet
+   * - 35
+     - A detector of a divided VDDA against an nmos gate-source voltage, set to
+       release at 2.7 V at typ, releases at 3.01 V at ss and 0 C, so the
+       bypass would stay closed at the 3.0 V minimum, and every bench but
+       startup forces the open state.
+     - serious
+     - the detector's release is centred well below 3.0 V and held there
+       across the corners (leo_poweron)
+     - the poweron bench with its rising and falling thresholds as rows at
+       every corner, and at the crossings (make crossings)
+   * - 36
+     - The OTA's tail nodes couple into XF through the input pair's gate
+       capacitance, and the pseudo-resistor then holds the shift for seconds.
+       It happens when the sample joins a dry pin and pulls WE toward RE, and
+       (for the second electrode) at each EN2 edge.
+     - serious
+     - the OTA's output is clamped within a threshold of MI's source, so the
+       slow loop never winds up to a rail and recovers from the sample's
+       arrival within milliseconds; the EN2 part belongs to the second
+       electrode, which is not built yet
+     - the sample bench (pin open with 20 pF, then the discharged electrode
+       joined), row ``sample_xf_shift``, at most 1 mV 10 ms after the join
+   * - 37
+     - A filter on a bias line with its corner below 10 Hz is still far from
+       its value 20 ms after a fast ramp, so the OTA's tail barely conducts
+       when the bypass opens and XF is pulled as it recovers.
+     - serious
+     - leo_bias has no filter on any line, so nothing needs shorting; the
+       delay starts only once the detector has released
+     - the startup rows at both ramps, and the sample row
