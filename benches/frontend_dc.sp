@@ -4,6 +4,7 @@ frontend operating points at 0, 1 nA and 750 nA
 .include ../cells/leo_bias.spice
 .include ../cells/leo_mirror.spice
 .include ../cells/leo_filter.spice
+.include ../cells/leo_poweron.spice
 
 * supply and bias
 vdda vdda 0 {vdd}
@@ -21,7 +22,8 @@ cdl el sol 100n
 isen el sol dc 0
 
 * input stage, loop closed as in the top level
-xfe we re xf ng ng ndi nbias pbias pcas vdda 0 leo_frontend
+xpor vdda rdy 0 leo_poweron
+xfe we re xf ng ng ndi nbias pbias pcas rdy vdda 0 leo_frontend
 xflt xf re 0 leo_filter
 vmi nd ndi 0
 

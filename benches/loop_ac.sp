@@ -18,7 +18,8 @@ isen el sol dc 1n
 * loop break, voltage and current injection at the ota output
 vinj mg ng dc 0 ac 1
 iinj 0 ng dc 0 ac 0
-xfe we re xf ng mg nd nbias pbias pcas vdda 0 leo_frontend
+xpor vdda rdy 0 leo_poweron
+xfe we re xf ng mg nd nbias pbias pcas rdy vdda 0 leo_frontend
 xflt xf re 0 leo_filter
 
 * mirror, copy steered to the dummy node

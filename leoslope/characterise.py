@@ -48,7 +48,8 @@ rre sol re 1k
 rwe we el 2k
 cdl el sol 100n
 isen el sol dc {current}
-xfe we re xf ng ng nd nbias pbias pcas vdda 0 leo_frontend
+xpor vdda rdy 0 leo_poweron
+xfe we re xf ng ng nd nbias pbias pcas rdy vdda 0 leo_frontend
 xflt xf re 0 leo_filter
 """
 
