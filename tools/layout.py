@@ -33,12 +33,12 @@ ROWS = {
     ],
     "leo_frontend": [
         [("pmos", ["xtp*", "xfs", "xs2*", "xc2", "xc1", "xs1*"])],
-        [("nmos", ["xrd", "xrm", "xrn", "xq", "xi*n"]), ("pmos", ["xi*p", "xcd", "xdh", "xrs*"])],
+        [("nmos", ["xrd", "xrm", "xrn", "xq", "xdl", "xi*n"]), ("pmos", ["xi*p", "xcd", "xdh", "xsd", "xsm", "xso", "xrs*"])],
         [("pmos", ["xrr", "xrf", "xrw", "xbd", "xbs"]), ("pmos", ["xrv"]),
          ("pmos", ["dummy:xpa*", ("xpa*", "xpb*"), "dummy:xpa*"]), ("pmos", ["xfo"])],
         [("nmos", ["xd2"]), ("nmos", ["dummy:xna*", ("xna*", "xnb*"), "dummy:xna*"]), ("nmos", ["xmi"])],
         [("nmos", ["xd1", "xtn*", "xdm*", "xmm*", "xcc*"])],
-        [("nmos", ["xk*"])],
+        [("nmos", ["xk*", "xsc*"])],
     ],
 }
 
