@@ -30,8 +30,9 @@ vint int 0 0.75
 vdum dum 0 0.75
 
 * start near the working point, as frontend_dc does, because a cold operating
-* point at tt and 0 C does not converge
-.nodeset v(ws)=1.0 v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
+* point at tt and 0 C does not converge; the detector released and the bypass
+* open, because with the pin open gmin and source stepping fail without them
+.nodeset v(ws)=1.0 v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78 v(rdy)={vdd} v(xpor.pg)={vdd-0.55} v(xpor.ng)=0.52 v(xpor.t1)={vdd/3} v(xpor.t2)={2*vdd/3} v(xpor.sr)={vdd-0.06} v(xpor.a)=0.06 v(xpor.st)=0 v(xfe.dly)=0 v(xfe.byp)={vdd} v(xfe.bypb)=0 v(xfe.sp1)={vdd}
 .control
 set num_threads=1
 set wr_vecnames
@@ -70,6 +71,10 @@ foreach index 1 2 3 4 5
     alter isen dc=0
     alter cpin = 20p
   end
+
+  * a second operating point starts from the first, whose pseudo-transient
+  * fallback at the slow corner is no dc solution; the checks below reject one
+  op
   op
   let rs = @rwe[resistance]
   let sensor = @isen[dc]

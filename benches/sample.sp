@@ -23,11 +23,13 @@ cpin we 0 20p
 * the sample joins the discharged electrode to the pin at 1 ms
 vjoin join 0 pwl(0 0 1m 0 1.001m 1)
 sjoin we pin join 0 strip
-.model strip sw vt=0.5 vh=0.1 ron=1 roff=1e13
+.model strip sw vt=0.5 vh=0.1 ron=1 roff=1e15
 vpin pin wi 0
 rwe wi el 2k
 cdl el sol 100n
-.ic v(el)=0.8
+* the dry layer's own leakage holds it discharged in the operating point, where an
+* initial condition on el made gmin and source stepping fail
+rdry el sol 1e11
 
 * input stage, loop closed as in the top level
 xpor vdda rdy 0 leo_poweron
@@ -41,14 +43,21 @@ xmir nd int dum 0 vdda nbias ncas pcas vdda 0 leo_mirror
 vint int 0 0.75
 vdum dum 0 0.75
 
-* start near the working point, as frontend_dc does
-.nodeset v(ws)=1.0 v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
+* start near the working point, as frontend_dc does, with the detector released
+* and the bypass open, because with the pin open gmin and source stepping fail
+* without them
+.nodeset v(ws)=1.0 v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78 v(rdy)={vdd} v(xpor.pg)={vdd-0.55} v(xpor.ng)=0.52 v(xpor.t1)={vdd/3} v(xpor.t2)={2*vdd/3} v(xpor.sr)={vdd-0.06} v(xpor.a)=0.06 v(xpor.st)=0 v(xfe.dly)=0 v(xfe.byp)={vdd} v(xfe.bypb)=0 v(xfe.sp1)={vdd}
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save we ws xf re el sol ng nd i(vpin) i(vmi) xfe.sp xfe.sn xfe.oc
 set failed = 0
+
+* An operating point first, whose pseudo-transient fallback leaves a state from
+* which the transient's own operating point converges; the checks below reject
+* any start that is not a dc solution.
+op
 
 * the step after the join is bounded by tmax alone
 tran 1u 12m 0 5u

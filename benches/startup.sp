@@ -1,12 +1,15 @@
 whole channel power-up with the electrode discharged, over a 10 us and a 100 ms supply ramp, logic supply up and held at zero
 
-* every source ramps with the supply over the same time, and the IREF pin carries 10 pF;
+* every source ramps with the supply over the same time, the IREF source has the
+* fixture's 10 Gohm and 2 pF, and the IREF pin carries 10 pF;
 * steps at the first time point or a bare current-source node stalled the time
 * step at the fast corner
 .param ramp=10u logic=1
 vdda vdda 0 pwl(0 0 {ramp} {vdd})
 vddd vddd 0 {logic*vddd}
 iref vdda iref_src pwl(0 0 {ramp} 1u)
+rirefp vdda iref_src 10g
+cirefp iref_src 0 2p
 rref iref_src iref 1k
 ciref iref 0 10p
 vvth vths 0 pwl(0 0 {ramp} 0.70)
@@ -40,7 +43,9 @@ set failed = 0
 * Power-up starts from zero on every node (uic). Run 1 is the 10 us ramp, run 2
 * the same with the logic supply held at zero, run 3 the 100 ms ramp. Every time
 * below counts from the ramp's end. Nothing switches once the bypass has opened, so the step is
-* bounded by tmax alone, and the 100 ms ramp takes a longer one.
+* bounded by tmax alone, and the 100 ms ramp takes a longer one. The fast ramps
+* keep 2 us, because with 10 us the held-logic run stopped at the fast corner with
+* the time step too small near 0.46 ms.
 let settle_worst = 0
 let error_worst = 0
 let open_latest = 0
@@ -57,7 +62,7 @@ foreach run 1 2 3
     tran 50u 125m 0 50u uic
   else
     let ramp_end = 10u
-    tran 10u 25.01m 0 10u uic
+    tran 2u 25.01m 0 2u uic
   end
 
   let bias = v(we) - v(re)
