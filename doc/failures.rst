@@ -154,6 +154,44 @@ Larger input pairs raised the line noise
    raised the bias lines' share, and loop_ac lost its operating point at slow.
    The input area stays at 4160 um² a side.
 
+Divided transconductance raised the OTA's density
+   The loop for an open pin needs the OTA's unity-gain frequency near 25 kHz,
+   which the pairs' 156 uS would reach only into about 1 nF. Each branch is
+   therefore copied at about 1:42 onto a 25 pF node. The copies' own current
+   noise enters at the same ratio, so the OTA's input density at 1 kHz rose
+   from 17.8 to 31.5 nV/√Hz at typical on the schematic (33.3 with a single
+   1u/20u pmos copy pair). It was kept, because the series resistor divides
+   every voltage noise at MI's source by the resistor and the electrode
+   together, and the long-window noise fell from 0.214 to 0.107 nA.
+
+Copy mirror's pole too low
+   Four 2u/20u pmos devices a side in the copy of ob put the pole of their
+   diode near 60 kHz, and the margin with the pin open fell from 68 to 55 deg.
+   Four 1u/10u devices a side keep 64 deg and cost about 4% of the long-window
+   noise each.
+
+Series resistor's drop against the bias change
+   A 10 kohm series resistor dropped 7.7 mV at 750 nA, which gave a bias change
+   of 8.48 mV at the slow corner against the 10 mV row. The resistor is 8 kohm
+   (6.57 mV at slow on the schematic).
+
+OTA wound up while the electrode charged
+   With the slow OTA, the start-up and the sample's arrival drove its output to
+   the rail while MI sat at the mirror's ceiling of about 3 uA. Once the double
+   layer was charged the output slewed back at about 0.3 V/ms, so WE overshot
+   by 22 mV and MI stayed off for 7 ms with only Ib discharging the layer. The
+   tails' swing pulled XF by 1.4 mV, and the double layer still drew 2.49 nA
+   20 ms after a 10 us ramp at typical (sample's arrival 1.33 mV at fast). Two
+   nmos diodes between oc and MI's source now clamp the output within a
+   threshold of its working level. The start-up error fell to 0.037 nA and the
+   sample's shift to 0.06 to 0.12 mV.
+
+Compensation capacitors longer than the tap reach
+   The compensation capacitors were first 40 um wide and 20 um long. A device
+   longer than the 20 um tap reach made the layout script put two tap columns
+   side by side, whose nBuLay broke NBL.b. The devices are 50 um wide and 16 um
+   long, which fits between two tap columns.
+
 Benches
 -------
 
@@ -260,3 +298,46 @@ Model's control edges too fast for the slow schematic
    drawn blocks' schematics at the slow corner it stopped with "timestep too
    small" on the sink's drive as the sink switched in from 1.9 V. The edges are
    now 5 ns, which moved the extracted agreement at typical by 0.0001%.
+
+Loop margins a turn too high
+   loop_ac read the phase with cph, which on the extracted front end started a
+   turn above the principal value, so every margin printed 360 deg high
+   (440.7 deg at 1 nA) and no loop row could fail. The bench now wraps each
+   margin into −180 to 180 deg.
+
+Loop cases compared as numbers
+   The first loop bench chose its case with ``if $case = 1na``, which ngspice
+   compares as numbers, so every case after the second reran the 750 nA case.
+   The cases are numbered.
+
+Resistor noise parts with spaces
+   The kit's r3_cmc resistors name their noise parts with spaces
+   (``onoise_n.xrs.xrs.nr1_body 1/f noise``), which split wrdata's header, and
+   the noise post stopped with a field count that did not match. The reader
+   joins such words to the noise column before them.
+
+Operating points of the open pin
+   With the power-on detector's self-biased reference in the block benches, the
+   operating point with the WE pin open or at 20 kohm failed gmin and source
+   stepping, and the pseudo-transient fallback powered the delay up with the
+   bypass closed. The loop and sample benches now give node estimates of the
+   released detector and the open bypass, and take a second operating point
+   from the first, and they still reject any start that is not a dc solution.
+   The sample bench's initial condition on the double layer is replaced by the
+   dry layer's own leakage (100 Gohm), with which the transient's operating
+   point converges.
+
+Start-up's held-logic run at the fast corner
+   With the slow OTA and its clamps, the start-up run with VDDD held at zero
+   stopped with "timestep too small" near 0.46 ms at the fast corner at a 10 us
+   step limit. The 10 us ramps now run at 2 us.
+
+Steering run found the wrong operating point
+   The model's steering block run first had a node estimate on DUM, which led
+   ngspice at the slow corner to a state with the bypass closed and the copy
+   at 2.8 uA. The estimate was removed, and the settled-copy check now stops
+   the bench if it happens again.
+
+Femtocoulomb checks passed either sign
+   ``pytest.approx`` keeps an absolute tolerance of 1e-12, which swallowed every
+   fC and fF comparison in the model's tests. Those checks set ``abs=0``.
