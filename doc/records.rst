@@ -291,6 +291,75 @@ The power bench gives 42.9 uW for the analog part on a conversion at 100 nA,
 with the sensor current, its copy and the discharge current taken out, and the
 flow bench 11.8 uW for the sequencer, 54.7 uW in all.
 
+Input loop for every electrode
+------------------------------
+
+The loop was redesigned so that it keeps its margin with the WE pin open and
+with a high-impedance electrode (Design review, case 30). An 8 kohm rppd
+(leo_series) sits between MI's source (ws) and the pin, and the OTA senses ws.
+The OTA's two branches each feed a diode, and each diode is copied at about
+1:42 onto the compensation node oc, 25 pF of pmos gate to VDDA, which puts the
+OTA's unity-gain frequency near 25 kHz. Two nmos diodes between oc and ws clamp
+the output within a threshold of its working level. Every figure below comes
+from ``signoff sim signoff/leoslope.toml BENCH --corner C``, on the schematic
+(``--schematic``) where it says so and on the extracted front end otherwise.
+The margins are given at 2 kohm and 1 nA, 2 kohm and 750 nA, 20 kohm and
+1 nA, 20 kohm and 750 nA, and with the pin open at 20 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
+
+   * - Step
+     - Loop margins at typical, deg
+     - Noise and density at typical
+   * - 10 kohm, copies 0.3/10 um five in series, one 1u/20u pmos copy pair,
+       an ideal 25 pF (schematic)
+     - 84.3, 87.6, 88.3, 87.8, 67.9 (open 68.5 at slow, 67.1 at fast)
+     - 0.115 nA long, 0.204 nA short; 33.3 nV/√Hz
+   * - copies 0.6/20 um, four 2u/20u pmos a side, fourteen 20/20 um pmos
+       capacitors (schematic)
+     - 82.1, 82.0, 84.5, 78.6, 55.1
+     - 0.105 nA long; 31.6 nV/√Hz
+   * - four 1u/10u pmos a side (schematic)
+     - 83.4, 86.1, 87.3, 85.3, 64.0 (open 63.7 at slow, 64.3 at fast)
+     - 0.107 nA long, 0.193 nA short; 31.5 nV/√Hz (31.2 at fast, 0.139 nA)
+   * - 8 kohm in place of 10 kohm, for the bias change (schematic)
+     - bias change 6.57 mV at slow and 4.42 mV at fast, against 8.48 and
+       7.35 mV with 10 kohm at slow and typical
+     - long-window noise 0.139 nA at fast
+   * - clamps on oc, the power-on detector merged (extracted)
+     - 80.7, 85.5, 87.0, 84.9, 63.1
+     - model's noise 0.121 nA at typical before the clamps
+
+The OTA's input density at 1 kHz is the fourth recorded design of that row.
+The first three were the current-reuse pairs alone at 1040, 4160 and 8320 um²
+a side (26.0, 18.2 and 15.8 nV/√Hz, Quiet electrode bias). The divided
+transconductance adds the copies' own noise at 42 times their current's share,
+about 26 nV/√Hz, so the row is further from its 14 nV/√Hz than before. The
+current noise per conversion is what the row was budgeted for, and it halved,
+because the series resistor divides every voltage noise at ws before it reaches
+the double layer. The row stands in the pending list with its figures.
+
+Before the clamps, the start-up deck of the quiet front end gave a settling
+time of 16.4 ms and a double-layer current of 2.49 nA 20 ms after a 10 us ramp
+at typical (extracted), because the OTA wound up to its rail while the double
+layer charged at MI's ceiling of about 3 uA. With the clamps the same deck gave
+7.87 ms and 0.037 nA. The sample bench gave 0.933, 0.146 and 1.330 mV of XF
+shift at typical, slow and fast before the clamps, and 0.073, 0.117 and
+0.062 mV after them.
+
+The electrode now settles through (2 kohm + 8 kohm) × 100 nF, a time constant
+of 1 ms, so the function benches hold the clock for 8 ms between the zero and
+the signal conversion (2 ms before). The hold runs with a 1 us step limit,
+because the stopped clock leaves nothing to resolve; while the clock runs its
+edges bound the step anyway. ``signoff sim signoff/leoslope.toml function
+--corner typ`` then took 95 s, against about 104 s a corner before, and read
+750 nA (96 counts) with the WE current 0.016 nA from Is at the signal's start.
+
+The model's agreement was 0.284% at fast with the new front end before the
+steering term, and 0.012% at typical with it.
+
 Planted fault for the model
 ---------------------------
 
