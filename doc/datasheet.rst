@@ -14,9 +14,15 @@ and D2 with its source on a replica node (XR), and their gate-source voltages
 differ by 200 mV, so XR sits 200 mV above RE. XR is filtered onto XF by a
 pseudo-resistor of about 2e11 ohm and a 40 pF cap_cmim whose other plate is on
 RE, a corner below 0.02 Hz, so XF follows RE at once and only the diodes' own
-noise is removed. A current-reuse OTA compares WE with XF and drives the gate of
-a common-gate device (MI) whose source is WE, so the loop both sets the
-electrode bias and lowers the input resistance. A sink of Ib (200 nA) on WE
+noise is removed. A current-reuse OTA compares MI's source (WS) with XF and
+drives the gate of a common-gate device (MI), so the loop both sets the
+electrode bias and lowers the input resistance. WS reaches the WE pin through
+an 8 kohm rppd (leo_series), which keeps the loop stable from a 200 ohm
+electrode to an open pin and divides the OTA's noise before it reaches the
+electrode. The OTA copies each branch at about 1:42 onto a 25 pF node, a
+unity-gain frequency near 25 kHz, and two clamps keep that node within a
+threshold of its working level while the electrode charges. A sink of Ib
+(200 nA) on WS
 keeps MI conducting down to a negative input of Ib. A cascoded 1:1 mirror copies
 MI's current, and a cancel sink of 0.9·Ib takes most of the standing current
 back out. During the integrate phase the copy charges a 50 pF cap_cmim
@@ -26,35 +32,38 @@ discharges INT until a comparator edge, and the sequencer counts the discharge
 in clocks. Charge and discharge use the same capacitor, so its value and its
 corner drop out of the gain.
 
-At power-up a switch across the pseudo-resistor holds XF on XR. A delay on
-VDDA (a 0.5 pF capacitor lifted with the supply and drained by about 25 pA)
-opens it once, 6 to 9 ms after the supply comes up, and it stays open until
-VDDA falls. It follows no clock, RST_N or
-START, so the filter settles whether the logic is running or VDDD is still
-off, and no opening ever happens during a conversion.
+At power-up a switch across the pseudo-resistor holds XF on XR. A level
+detector on VDDA with hysteresis (leo_poweron) holds it closed while VDDA is
+low. Once VDDA has passed the detector's upper threshold and stopped rising, a
+delay of a few milliseconds opens the bypass once, and it stays open until VDDA
+falls below the lower threshold. It follows no clock, RST_N or START, so the
+filter settles whether the logic is running or VDDD is still off, and no
+opening ever happens during a conversion.
 
 Block diagram
 -------------
 
 ::
 
-    RE ──┬─ D1 (narrow diode) ─┬─ nR ─ 2·Id from VDDA
-         │  D2 (wide diode) ───┘
-         │   └─ XR ─ Id sink
-         │       ├─ pseudo-resistor, about 2e11 ohm ───────┬─ XF ─ OTA (+)
-         │       └─ bypass, closed from power-up until     │
-         │          a VDDA delay ends, then open           │
-         └─ filter capacitor 40 pF (leo_filter) ───────────┘
-    WE ──┬──────────────────────────────────────────────────── OTA (−)
-         │                                        OTA ─ follower ─ MI gate
-         ├─ MI (common gate, source on WE) ─ mirror (1:1, cascoded) ──┬─ to INT ─ INT ─┬─ 50 pF
-         └─ Ib sink                              0.9·Ib cancel sink ──┤                ├─ reset switch ─ VRST
-                                                                      │                ├─ discharge sink (IREF copy)
-                                                                      └─ to DUM ─ DUM ─ follower of VRST
-    IREF ─ leo_sink reference diode ─ leo_bias ─ every block        INT ─┬─ comparator ─ restorer ─ level down ─ CMP
-                                                                    VTH ─┘
-    CLK, RST_N, START, LONG, ZERO ─ sequencer (SystemVerilog) ─ level up ─ rst, int_en, dis_en
-                                          └─ RESULT[11:0], DONE, BUSY, OVR, UDR, ZVALID
+     RE ──┬─ D1 (narrow diode) ─┬─ nR ─ 2·Id from VDDA
+          │  D2 (wide diode) ───┘
+          │   └─ XR ─ Id sink
+          │       ├─ pseudo-resistor, about 2e11 ohm ───────┬─ XF ─ OTA (+)
+          │       └─ bypass, closed until VDDA detector     │
+          │          (leo_poweron) and delay release it     │
+          └─ filter capacitor 40 pF (leo_filter) ───────────┘
+     WE ─ 8 kohm (leo_series) ─┐
+     WS ──┬────────────────────┴─────────────────────────────── OTA (−)
+          │                       OTA (1:42 copies, 25 pF) ─ follower ─ MI gate
+          ├─ MI (common gate, source on WS) ─ mirror (1:1, cascoded) ──┬─ to INT ─ INT ─┬─ 50 pF
+          └─ Ib sink                              0.9·Ib cancel sink ──┤                ├─ reset switch ─ VRST
+                                                                       │                ├─ discharge sink (IREF copy)
+                                                                       └─ to DUM ─ DUM ─ follower of VRST
+     IREF ─ leo_sink reference diode ─ leo_bias ─ every block        INT ─┬─ comparator ─ restorer ─ level down ─ CMP
+                                                                     VTH ─┘
+     CLK, RST_N, START, LONG, ZERO ─ sequencer (SystemVerilog) ─ level up ─ rst, int_en, dis_en
+                                           └─ RESULT[11:0], DONE, BUSY, OVR, UDR, ZVALID
+
 
 Ports
 -----
@@ -241,12 +250,14 @@ Using the channel
 
 The meter must:
 
-* wait 20 ms after VDDA comes up before the first zero or conversion, because
-  the reference filter's bypass opens 6 to 9 ms after power-up and the charge
+* wait 20 ms after VDDA has passed the power-on detector's upper threshold
+  and stopped rising before the first zero or conversion, because the
+  reference filter's bypass opens a few milliseconds after that and the charge
   of its opening reaches the electrode multiplied by about 2500;
-* wait at least 2 ms after any change of the electrode current before a zero or
-  a conversion, because the 100 nF double layer settles with a time constant
-  near 250 us;
+* wait at least 8 ms after any change of the electrode current, and after the
+  sample arrives on the strip, before a zero or a conversion, because the
+  100 nF double layer settles through the electrode's 2 kohm and the 8 kohm
+  series resistor with a time constant near 1 ms;
 * store a zero in each setting that it uses (START with ZERO high, electrode
   connected and its current at zero), after reset and whenever the supply or
   temperature has moved;

@@ -11,8 +11,13 @@ D1 with its source on RE and D2 with its source on a replica node (XR), run at
 the same current, and their gate-source voltages differ by 200 mV, so XR sits
 200 mV above RE. A pseudo-resistor and a 40 pF capacitor whose other plate is on
 RE filter XR onto XF below 0.02 Hz, so the diodes' noise never reaches the
-electrode. A current-reuse OTA holds WE on XF by driving the gate of a
-regulated common-gate device (MI), which supplies the electrode. A cascoded 1:1
+electrode. A current-reuse OTA holds MI's source (WS) on XF by driving the gate
+of a regulated common-gate device (MI), which supplies the electrode through an
+8 kohm poly resistor (leo_series) to the WE pin. The resistor keeps the loop
+stable from a 200 ohm electrode to an open pin and divides the OTA's noise
+before it reaches the electrode. The OTA copies each of its branches at about
+1:42 onto a 25 pF node, which sets its unity-gain frequency near 25 kHz, and two
+clamps keep that node from winding up while the electrode charges. A cascoded 1:1
 mirror copies MI's current, and the copy either charges a 50 pF cap_cmim
 integrator or runs to a dummy node held at the integrator's reset level. The
 integrator is then discharged by a copy of the 1 uA reference current until a
@@ -20,9 +25,13 @@ comparator edge, and the discharge time is the result. Charge and discharge use
 the same capacitor, so its value drops out of the gain.
 
 The filter is brought to XR at power-up by a bypass switch across the
-pseudo-resistor, which a delay on VDDA opens once, 6 to 9 ms after the supply
-comes up, and which stays open until VDDA falls. It follows no clock and no
-logic input, so a meter must wait 20 ms after power-up before the first zero.
+pseudo-resistor. A level detector on VDDA with hysteresis (leo_poweron) holds it
+closed while VDDA is low. Once VDDA has passed the detector's upper threshold,
+a delay opens the bypass once, and it stays open until VDDA falls below the
+lower threshold. A slope hold keeps the delay from starting while VDDA is still
+rising, so the delay counts from the end of a slow supply ramp. None of it
+follows a clock or a logic input, and a meter must wait 20 ms after VDDA has
+passed the upper threshold and stopped rising before the first zero.
 
 ## Block diagram
 
@@ -31,12 +40,13 @@ logic input, so a meter must wait 20 ms after power-up before the first zero.
       │  D2 (wide diode) ───┘
       │   └─ XR ─ Id sink
       │       ├─ pseudo-resistor, about 2e11 ohm ───────┬─ XF ─ OTA (+)
-      │       └─ bypass, closed from power-up until     │
-      │          a VDDA delay ends, then open           │
+      │       └─ bypass, closed until VDDA detector     │
+      │          (leo_poweron) and delay release it     │
       └─ filter capacitor 40 pF (leo_filter) ───────────┘
- WE ──┬──────────────────────────────────────────────────── OTA (−)
-      │                                        OTA ─ follower ─ MI gate
-      ├─ MI (common gate, source on WE) ─ mirror (1:1, cascoded) ──┬─ to INT ─ INT ─┬─ 50 pF
+ WE ─ 8 kohm (leo_series) ─┐
+ WS ──┬────────────────────┴─────────────────────────────── OTA (−)
+      │                       OTA (1:42 copies, 25 pF) ─ follower ─ MI gate
+      ├─ MI (common gate, source on WS) ─ mirror (1:1, cascoded) ──┬─ to INT ─ INT ─┬─ 50 pF
       └─ Ib sink                              0.9·Ib cancel sink ──┤                ├─ reset switch ─ VRST
                                                                    │                ├─ discharge sink (IREF copy)
                                                                    └─ to DUM ─ DUM ─ follower of VRST
@@ -215,9 +225,10 @@ Pictures of the three blocks are in doc/figures/, made by `make layout-png`.
 
 One count is 7.8125 nA in the short setting (128 integrate clocks) and 0.488 nA in
 the long one (2048 clocks). The discharge times out after 160 clocks (short) or
-300 clocks (long). A meter waits at least 2 ms after a change of the electrode
-current before a zero or a conversion, because the double layer settles with a
-time constant near 250 us.
+300 clocks (long). A meter waits at least 8 ms after a change of the electrode
+current before a zero or a conversion, because the double layer settles through
+the electrode's 2 kohm and the 8 kohm series resistor with a time constant near
+1 ms.
 
 ## Using it
 
