@@ -10,8 +10,7 @@ xsink iref int dum dish disbh ncas vdda 0 leo_sink
 xmir nd int dum intenh intenbh nbias ncas pcas vdda 0 leo_mirror
 xint int dum dum vrst rsth rstbh pbias vdda 0 leo_integrator
 xcmp int vth cmp nbias pbias vdda vddd 0 leo_comparator
-xpor vdda rdy 0 leo_poweron
-xfe ws re xf ng ng nd nbias pbias pcas rdy vdda 0 leo_frontend
+xfe ws re xf ng ng nd nbias pbias pcas vdda 0 leo_frontend
 xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 vdish dish 0 0

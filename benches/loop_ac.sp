@@ -19,8 +19,7 @@ cpin we 0 1f
 * loop break, voltage and current injection at the ota output
 vinj mg ng dc 0 ac 1
 iinj 0 ng dc 0 ac 0
-xpor vdda rdy 0 leo_poweron
-xfe ws re xf ng mg nd nbias pbias pcas rdy vdda 0 leo_frontend
+xfe ws re xf ng mg nd nbias pbias pcas vdda 0 leo_frontend
 xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 
@@ -30,9 +29,8 @@ vint int 0 0.75
 vdum dum 0 0.75
 
 * start near the working point, as frontend_dc does, because a cold operating
-* point at tt and 0 C does not converge; the detector released and the bypass
-* open, because with the pin open gmin and source stepping fail without them
-.nodeset v(ws)=1.0 v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78 v(rdy)={vdd} v(xpor.pg)={vdd-0.55} v(xpor.ng)=0.52 v(xpor.t1)={vdd/3} v(xpor.t2)={2*vdd/3} v(xpor.sr)={vdd-0.06} v(xpor.a)=0.06 v(xpor.st)=0 v(xfe.dly)=0 v(xfe.byp)={vdd} v(xfe.bypb)=0 v(xfe.sp1)={vdd}
+* point at tt and 0 C does not converge
+.nodeset v(ws)=1.0 v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
 .control
 set num_threads=1
 set wr_vecnames

@@ -5,7 +5,6 @@ sample's arrival, the discharged electrode joined to the open WE pin
 .include ../cells/leo_mirror.spice
 .include ../cells/leo_filter.spice
 .include ../cells/leo_series.spice
-.include ../cells/leo_poweron.spice
 
 * supply and bias
 vdda vdda 0 {vdd}
@@ -32,8 +31,7 @@ cdl el sol 100n
 rdry el sol 1e11
 
 * input stage, loop closed as in the top level
-xpor vdda rdy 0 leo_poweron
-xfe ws re xf ng ng ndi nbias pbias pcas rdy vdda 0 leo_frontend
+xfe ws re xf ng ng ndi nbias pbias pcas vdda 0 leo_frontend
 xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 vmi nd ndi 0
@@ -43,10 +41,8 @@ xmir nd int dum 0 vdda nbias ncas pcas vdda 0 leo_mirror
 vint int 0 0.75
 vdum dum 0 0.75
 
-* start near the working point, as frontend_dc does, with the detector released
-* and the bypass open, because with the pin open gmin and source stepping fail
-* without them
-.nodeset v(ws)=1.0 v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78 v(rdy)={vdd} v(xpor.pg)={vdd-0.55} v(xpor.ng)=0.52 v(xpor.t1)={vdd/3} v(xpor.t2)={2*vdd/3} v(xpor.sr)={vdd-0.06} v(xpor.a)=0.06 v(xpor.st)=0 v(xfe.dly)=0 v(xfe.byp)={vdd} v(xfe.bypb)=0 v(xfe.sp1)={vdd}
+* start near the working point, as frontend_dc does
+.nodeset v(ws)=1.0 v(we)=1.0 v(ng)=1.85 v(nd)=2.0 v(iref)=0.9 v(nbias)=0.78
 .control
 set num_threads=1
 set wr_vecnames

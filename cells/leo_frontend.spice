@@ -4,7 +4,7 @@
 * below 0.03 Hz, and the ota holds we on xf. ng is the follower's output and mg
 * the gate of mi; the top level joins them, and loop_ac breaks the loop there.
 
-.subckt leo_frontend we re xf ng mg nd nbias pbias pcas rdy vdda vss
+.subckt leo_frontend we re xf ng mg nd nbias pbias pcas vdda vss
 
 * id sources, both into nr, so d1 and d2 each carry id once the xr sink takes its share
 xs1a s1 pbias vdda vdda sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -67,32 +67,11 @@ xrd rn rn vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbs xr byp xf xr sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xbd xf bypb xf xr sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* power-on delay, 0.5 pF held at vdda until the detector's rdy rises, then drained
-* by about 25 pA from the replica line, so the bypass opens 8 to 13 ms after release
-* on a fast supply ramp and 5 to 11 ms after the end of a 100 ms one
-* Once drained it stays low until rdy falls, so a later drift of xr never closes the bypass.
+* power-on delay, 0.5 pF lifted with vdda and drained by about 25 pA from the replica line,
+* so the bypass opens 6 to 9 ms after the supply comes up
+* Once drained it stays low while vdda is up, so a later drift of xr never closes the bypass.
 xcd vdda dly vdda vdda sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xq dly rn vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* hold, three times as strong as xdl, with its leakage once off far below xq's current
-xdh dly rdy vdda vdda sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* latch, so the bypass snaps open and stays open against any kick
-* The extracted lanes of byp and dn couple dly back up by a few millivolts as the
-* bypass opens, which without it made the delay's end ring.
-xdl dly byp vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* slope hold
-* The charging current of xsca to xscd (0.9 pF), twice over in xsm, keeps dly up
-* while vdda rises faster than about 15 V/s, so the delay counts from the end of a
-* slow ramp. RE and xr may still ramp with the supply, and xf follows them only
-* in part once the bypass is open. xso ties sp1 to vdda once the bypass has opened,
-* so a later step of vdda never closes it.
-xsca vss sp1 vss vss sg13_hv_nmos w=5u l=20u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xscb vss sp1 vss vss sg13_hv_nmos w=5u l=20u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xscc vss sp1 vss vss sg13_hv_nmos w=5u l=20u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xscd vss sp1 vss vss sg13_hv_nmos w=5u l=20u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xsd sp1 sp1 vdda vdda sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsm dly sp1 vdda vdda sg13_hv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xso sp1 bypb vdda vdda sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * delay inverters, the first long so that the slow ramp through its threshold draws little
 xi1n dn dly vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -48,8 +48,7 @@ rre sol re 1k
 rwe we el 2k
 cdl el sol 100n
 isen el sol dc {current}
-xpor vdda rdy 0 leo_poweron
-xfe ws re xf ng ng nd nbias pbias pcas rdy vdda 0 leo_frontend
+xfe ws re xf ng ng nd nbias pbias pcas vdda 0 leo_frontend
 xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 """

@@ -19,8 +19,7 @@ cpin we 0 1f
 * loop break, voltage and current injection at the ota output
 vinj mg ng dc 0 ac 1
 iinj 0 ng dc 0 ac 0
-xpor vdda rdy 0 leo_poweron
-xfe ws re xf ng mg nd nbias pbias pcas rdy vdda 0 leo_frontend
+xfe ws re xf ng mg nd nbias pbias pcas vdda 0 leo_frontend
 xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 
