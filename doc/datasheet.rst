@@ -32,13 +32,14 @@ discharges INT until a comparator edge, and the sequencer counts the discharge
 in clocks. Charge and discharge use the same capacitor, so its value and its
 corner drop out of the gain.
 
-At power-up a switch across the pseudo-resistor holds XF on XR. A level
-detector on VDDA with hysteresis (leo_poweron) holds it closed while VDDA is
-low. Once VDDA has passed the detector's upper threshold and stopped rising, a
-delay of a few milliseconds opens the bypass once, and it stays open until VDDA
-falls below the lower threshold. It follows no clock, RST_N or START, so the
-filter settles whether the logic is running or VDDD is still off, and no
-opening ever happens during a conversion.
+At power-up a switch across the pseudo-resistor holds XF on XR. A delay on
+VDDA (a 0.5 pF capacitor lifted with the supply and drained by about 25 pA)
+opens it once, 6 to 9 ms after the supply comes up, and it stays open until
+VDDA falls. It follows no clock, RST_N or START, so the filter settles whether
+the logic is running or VDDD is still off, and no opening ever happens during a
+conversion. The delay holds the bypass closed only while VDDA rises faster than
+about 50 V/s (Design review, case 29), so a slower supply ramp can open it
+before the reference has settled.
 
 Block diagram
 -------------
@@ -49,8 +50,8 @@ Block diagram
           │  D2 (wide diode) ───┘
           │   └─ XR ─ Id sink
           │       ├─ pseudo-resistor, about 2e11 ohm ───────┬─ XF ─ OTA (+)
-          │       └─ bypass, closed until VDDA detector     │
-          │          (leo_poweron) and delay release it     │
+          │       └─ bypass, closed from power-up until     │
+          │          a VDDA delay ends, then open           │
           └─ filter capacitor 40 pF (leo_filter) ───────────┘
      WE ─ 8 kohm (leo_series) ─┐
      WS ──┬────────────────────┴─────────────────────────────── OTA (−)
@@ -250,10 +251,10 @@ Using the channel
 
 The meter must:
 
-* wait 20 ms after VDDA has passed the power-on detector's upper threshold
-  and stopped rising before the first zero or conversion, because the
-  reference filter's bypass opens a few milliseconds after that and the charge
-  of its opening reaches the electrode multiplied by about 2500;
+* ramp VDDA faster than about 50 V/s, and wait 20 ms after it has come up
+  before the first zero or conversion, because the reference filter's bypass
+  opens 6 to 9 ms after power-up and the charge of its opening reaches the
+  electrode multiplied by about 2500;
 * wait at least 8 ms after any change of the electrode current, and after the
   sample arrives on the strip, before a zero or a conversion, because the
   100 nF double layer settles through the electrode's 2 kohm and the 8 kohm

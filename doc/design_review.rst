@@ -399,13 +399,17 @@ part in it, who worked each case on the landed netlists at typ.
        45 ms with VDDA near 1.5 V, XF was left 206 mV below XR, the bias read
        −7.7 mV and the double layer drew 24.8 nA 25 ms after the ramp.
      - serious
-     - a VDDA level detector with hysteresis (leo_poweron) holds the delay's
-       capacitor at VDDA until it releases, and the delay counts from there;
-       the bypass stays open until VDDA falls below the lower threshold
-     - the startup bench ramps VDDA with IREF, RE and the bench levels over
-       10 us and 100 ms with VDDD up and over 10 us with VDDD held at zero, at
-       every corner; ``we_error_20ms`` is the worst double-layer current 20 ms
-       after each ramp's end
+     - open. A VDDA level detector with hysteresis, a self-biased reference
+       against a third of VDDA, was designed with a slope hold that starts the
+       delay at a slow ramp's end. In the channel's startup bench it met the
+       start-up rows at typ and slow over 10 us and 100 ms ramps (settling
+       7.85 and 9.16 ms, 0.033 and 0.035 nA at 20 ms), and the run at fast
+       stopped with the time step too small. With it in the channel the
+       operating points of the conversion, power, model and slow front-end
+       benches failed in CI, so it was taken back out and the channel keeps
+       the slope-lifted delay.
+     - the startup bench from a 10 us ramp with VDDD up and held at zero
+       (``we_error_20ms``); the 100 ms ramp waits for the detector
    * - 30
      - The input loop was stable only with a low-impedance electrode: −9.6 deg
        with the WE pin open at 10 pF, 22.5 deg at 750 nA with a 20 kohm
@@ -486,10 +490,10 @@ good to about a factor of two.
        bypass would stay closed at the 3.0 V minimum, and every bench but
        startup forces the open state.
      - serious
-     - the detector's release is centred well below 3.0 V and held there
-       across the corners (leo_poweron)
-     - the poweron bench with its rising and falling thresholds as rows at
-       every corner, and at the crossings (make crossings)
+     - open with case 29. The detector designed for it released at 2.60 V and
+       fell back at 2.45 V at typ in its own bench, but it is not in the
+       channel.
+     - none in CI yet
    * - 36
      - The OTA's tail nodes couple into XF through the input pair's gate
        capacitance, and the pseudo-resistor then holds the shift for seconds.
@@ -507,6 +511,5 @@ good to about a factor of two.
        its value 20 ms after a fast ramp, so the OTA's tail barely conducts
        when the bypass opens and XF is pulled as it recovers.
      - serious
-     - leo_bias has no filter on any line, so nothing needs shorting; the
-       delay starts only once the detector has released
-     - the startup rows at both ramps, and the sample row
+     - leo_bias has no filter on any line, so nothing needs shorting
+     - the startup rows from a 10 us ramp, and the sample row

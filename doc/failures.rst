@@ -341,3 +341,13 @@ Steering run found the wrong operating point
 Femtocoulomb checks passed either sign
    ``pytest.approx`` keeps an absolute tolerance of 1e-12, which swallowed every
    fC and fF comparison in the model's tests. Those checks set ``abs=0``.
+
+Power-on detector broke the channel's operating points
+   A VDDA level detector (a self-biased reference against a third of VDDA,
+   with hysteresis) and a slope hold on the delay were added for slow supply
+   ramps. Its own bench and the channel's startup bench passed at typ and slow,
+   but in CI the operating points of the conversion, power and model benches at
+   typ, the front end's dc bench at slow and the loop with the pin open failed
+   gmin and source stepping, and the pseudo-transient fallback powered the
+   delay up with the bypass closed. The detector was taken back out of the
+   channel until its reference has a single dc state that the solver finds.

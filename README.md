@@ -25,13 +25,12 @@ comparator edge, and the discharge time is the result. Charge and discharge use
 the same capacitor, so its value drops out of the gain.
 
 The filter is brought to XR at power-up by a bypass switch across the
-pseudo-resistor. A level detector on VDDA with hysteresis (leo_poweron) holds it
-closed while VDDA is low. Once VDDA has passed the detector's upper threshold,
-a delay opens the bypass once, and it stays open until VDDA falls below the
-lower threshold. A slope hold keeps the delay from starting while VDDA is still
-rising, so the delay counts from the end of a slow supply ramp. None of it
-follows a clock or a logic input, and a meter must wait 20 ms after VDDA has
-passed the upper threshold and stopped rising before the first zero.
+pseudo-resistor, which a delay on VDDA opens once, 6 to 9 ms after the supply
+comes up, and which stays open until VDDA falls. It follows no clock and no
+logic input, so a meter must wait 20 ms after power-up before the first zero.
+The delay is lifted by VDDA's slope, so it holds the bypass closed only while
+VDDA rises faster than about 50 V/s; a supply that ramps more slowly is not
+supported yet (Design review, case 29).
 
 ## Block diagram
 
@@ -40,8 +39,8 @@ passed the upper threshold and stopped rising before the first zero.
       │  D2 (wide diode) ───┘
       │   └─ XR ─ Id sink
       │       ├─ pseudo-resistor, about 2e11 ohm ───────┬─ XF ─ OTA (+)
-      │       └─ bypass, closed until VDDA detector     │
-      │          (leo_poweron) and delay release it     │
+      │       └─ bypass, closed from power-up until     │
+      │          a VDDA delay ends, then open           │
       └─ filter capacitor 40 pF (leo_filter) ───────────┘
  WE ─ 8 kohm (leo_series) ─┐
  WS ──┬────────────────────┴─────────────────────────────── OTA (−)
