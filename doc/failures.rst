@@ -317,15 +317,14 @@ Resistor noise parts with spaces
    joins such words to the noise column before them.
 
 Operating points of the open pin
-   With the power-on detector's self-biased reference in the block benches, the
-   operating point with the WE pin open or at 20 kohm failed gmin and source
-   stepping, and the pseudo-transient fallback powered the delay up with the
-   bypass closed. The loop and sample benches now give node estimates of the
-   released detector and the open bypass, and take a second operating point
-   from the first, and they still reject any start that is not a dc solution.
-   The sample bench's initial condition on the double layer is replaced by the
-   dry layer's own leakage (100 Gohm), with which the transient's operating
-   point converges.
+   With the power-on detector in the block benches (see below), the operating
+   point with the WE pin open or at 20 kohm failed gmin and source stepping,
+   and the sample bench's initial condition on the double layer made the
+   transient's own operating point fail too. The loop bench now takes a second
+   operating point from the first, and the sample bench takes one before its
+   transient and holds the dry layer discharged by its own leakage (100 Gohm)
+   in place of the initial condition. Both still reject any start that is not
+   a dc solution.
 
 Start-up's held-logic run at the fast corner
    With the slow OTA and its clamps, the start-up run with VDDD held at zero

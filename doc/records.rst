@@ -328,7 +328,8 @@ The margins are given at 2 kohm and 1 nA, 2 kohm and 750 nA, 20 kohm and
      - bias change 6.57 mV at slow and 4.42 mV at fast, against 8.48 and
        7.35 mV with 10 kohm at slow and typical
      - long-window noise 0.139 nA at fast
-   * - clamps on oc, the power-on detector merged (extracted)
+   * - clamps on oc (extracted, with the power-on detector then in the
+       channel)
      - 80.7, 85.5, 87.0, 84.9, 63.1
      - model's noise 0.121 nA at typical before the clamps
 
