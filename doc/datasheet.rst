@@ -338,9 +338,17 @@ Input stage, extracted core:
    OTA's output, typical corner, extracted core (``make figures``, the loop_ac
    bench).
 
+.. figure:: figures/loop_resistance.png
+
+   Figure 3. Phase margin of the input loop at 1 nA and 750 nA against the
+   electrode's series resistance from 200 ohm to 1 Mohm, and with the WE pin
+   open at 20 pF, typical corner, extracted front end (``make figures``, the
+   loop_resistance record deck). The margin stays between 76.9 and 87.0 deg
+   with an electrode and is 63.1 deg with the pin open.
+
 .. figure:: figures/startup.png
 
-   Figure 3. Electrode bias over the supply ramp with the electrode discharged,
+   Figure 4. Electrode bias over the supply ramp with the electrode discharged,
    typical and slow corners, extracted core (``make figures``, the startup
    bench).
 
@@ -422,7 +430,7 @@ conversion carries the zero's scatter too, about 1.4 times as much in all.
 
 .. figure:: figures/gain_error.png
 
-   Figure 4. Signed gain error against the sensor current in the short setting,
+   Figure 5. Signed gain error against the sensor current in the short setting,
    edge-timed after zero subtraction, at the three corners, extracted core
    (``make figures``, the gain_sweep run of runs/figures.toml).
 
@@ -460,7 +468,7 @@ Model, with its parameters from block runs of the same netlists at each corner:
 
 .. figure:: figures/inl.png
 
-   Figure 5. The model's deviation from its end-point line over 0 to 100 nA in
+   Figure 6. The model's deviation from its end-point line over 0 to 100 nA in
    the long setting, at the three corners (``make figures``, the model bench).
 
 Rows of the design's own, extracted core:
@@ -829,7 +837,7 @@ and dn) runs beside it.
 
 .. figure:: figures/leo_frontend.png
 
-   Figure 6. leo_frontend as drawn (``make layout-png``). leo_mirror.png and
+   Figure 7. leo_frontend as drawn (``make layout-png``). leo_mirror.png and
    leo_sink.png show the other two blocks.
 
 Views
