@@ -342,7 +342,8 @@ Input stage, extracted core:
 
    Figure 3. Phase margin of the input loop at 1 nA and 750 nA against the
    electrode's series resistance from 200 ohm to 1 Mohm, and with the WE pin
-   open at 20 pF, typical corner, extracted front end (``make figures``, the
+   open at 20 pF, typical corner, extracted front end of commit f17b152, before
+   the output clamps (``make figures``, the
    loop_resistance record deck). The margin stays between 76.9 and 87.0 deg
    with an electrode and is 63.1 deg with the pin open.
 
