@@ -67,10 +67,11 @@ xrd rn rn vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbs xr byp xf xr sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xbd xf bypb xf xr sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* power-on delay, 0.5 pF lifted with vdda and drained by about 25 pA from the replica line,
-* so the bypass opens 6 to 9 ms after the supply comes up
+* power-on delay, 0.8 pF lifted with vdda and drained by about 25 pA from the replica line,
+* so the bypass opens only after the slow loop has charged the double layer at
+* MI's ceiling of about 2.5 uA, 8 ms at the slow corner
 * Once drained it stays low while vdda is up, so a later drift of xr never closes the bypass.
-xcd vdda dly vdda vdda sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcd vdda dly vdda vdda sg13_hv_pmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xq dly rn vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * delay inverters, the first long so that the slow ramp through its threshold draws little

@@ -34,7 +34,7 @@ corner drop out of the gain.
 
 At power-up a switch across the pseudo-resistor holds XF on XR. A delay on
 VDDA (a 0.5 pF capacitor lifted with the supply and drained by about 25 pA)
-opens it once, 6 to 9 ms after the supply comes up, and it stays open until
+opens it once, 9 to 14 ms after the supply comes up, and it stays open until
 VDDA falls. It follows no clock, RST_N or START, so the filter settles whether
 the logic is running or VDDD is still off, and no opening ever happens during a
 conversion. The delay holds the bypass closed only while VDDA rises faster than
@@ -253,7 +253,7 @@ The meter must:
 
 * ramp VDDA faster than about 50 V/s, and wait 20 ms after it has come up
   before the first zero or conversion, because the reference filter's bypass
-  opens 6 to 9 ms after power-up and the charge of its opening reaches the
+  opens 9 to 14 ms after power-up and the charge of its opening reaches the
   electrode multiplied by about 2500;
 * wait at least 8 ms after any change of the electrode current, and after the
   sample arrives on the strip, before a zero or a conversion, because the

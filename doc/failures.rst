@@ -350,3 +350,13 @@ Power-on detector broke the channel's operating points
    gmin and source stepping, and the pseudo-transient fallback powered the
    delay up with the bypass closed. The detector was taken back out of the
    channel until its reference has a single dc state that the solver finds.
+
+Bypass opened before the slow loop had charged the electrode
+   With the slow OTA, the double layer charges at MI's ceiling of about 2.5 uA
+   at the slow corner and takes about 8 ms. The 0.5 pF delay opened the bypass
+   at about 7 ms, while the loop was still slewing, so XF kept a 4.9 mV offset
+   from XR and the double layer drew 0.093 nA 20 ms after the ramp (CI's run of
+   commit cf5a15d). The delay's capacitor is 0.8 pF, and the bypass opens at
+   9.2, 11.3 and 13.8 ms at slow, typ and fast, with 0.024, 0.033 and
+   0.038 nA at 20 ms (``signoff sim signoff/leoslope.toml startup --corner C``,
+   extracted front end).

@@ -25,7 +25,7 @@ comparator edge, and the discharge time is the result. Charge and discharge use
 the same capacitor, so its value drops out of the gain.
 
 The filter is brought to XR at power-up by a bypass switch across the
-pseudo-resistor, which a delay on VDDA opens once, 6 to 9 ms after the supply
+pseudo-resistor, which a delay on VDDA opens once, 9 to 14 ms after the supply
 comes up, and which stays open until VDDA falls. It follows no clock and no
 logic input, so a meter must wait 20 ms after power-up before the first zero.
 The delay is lifted by VDDA's slope, so it holds the bypass closed only while
