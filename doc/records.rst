@@ -81,6 +81,108 @@ model, the logic and the flow, took 11 min 15 s and 71 min 10 s. On a 2-core
 machine the CPU time of the last run would take about 45 minutes, an estimate
 that was not run.
 
+
+CI time of the loop for every electrode
+---------------------------------------
+
+``make signoff`` of commit a6181c6, run alone in a worktree after
+``make setup cosim layout``, took 28 min 22 s of wall time and 142 min 11 s of
+user CPU time on 8 cores. ``.ci/run`` on a clean clone of commit cf5a15d, with
+CI=true and an empty HOME, took 49 min 50 s of wall time and 239 min 16 s of
+user CPU time on 8 cores, over the 30 minutes that the specification aims at
+and over the 3 hours of CPU time that CI allows. Up to four other simulations
+ran beside it for most of that run, so both figures are high by an amount that
+was not measured, and a run of this commit alone was not made. The table gives
+each bench's CPU time from its run folders (``python3 tools/run_times.py
+build/signoff/leoslope``). The same benches at the same step limits took
+about 1.7 times as long in the second run (low_current 4726 s against
+2668 s), which is mostly the load beside it. The new rows cost about 540 s
+(loop_ac's five cases and its second operating point, the sample bench and the
+start-up's 2 us step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Bench
+     - CPU s, commit a6181c6
+     - CPU s, commit cf5a15d
+   * - low_current
+     - 2668 (30 runs)
+     - 4726 (30 runs)
+   * - gain_mismatch
+     - 2665 (30 runs)
+     - 4263 (30 runs)
+   * - range
+     - 872 (3 runs)
+     - 1541 (3 runs)
+   * - model
+     - 668 (3 runs)
+     - 1168 (3 runs)
+   * - fault reset_bulk
+     - 625 (3 runs)
+     - 1103 (3 runs)
+   * - conversion
+     - 647 (3 runs)
+     - 1066 (3 runs)
+   * - function_long
+     - 375 (1 runs)
+     - 598 (1 runs)
+   * - loop_ac
+     - 111 (3 runs)
+     - 549 (3 runs)
+   * - function
+     - 313 (3 runs)
+     - 524 (3 runs)
+   * - startup
+     - 71 (3 runs)
+     - 301 (3 runs)
+   * - steering
+     - 92 (3 runs)
+     - 126 (3 runs)
+   * - fault bypass_on
+     - 48 (3 runs)
+     - 102 (3 runs)
+   * - flow
+     - 86 (1 runs)
+     - 102 (1 runs)
+   * - comparator_delay
+     - 72 (3 runs)
+     - 96 (3 runs)
+   * - fault d2_width
+     - 35 (3 runs)
+     - 77 (3 runs)
+   * - power
+     - 44 (1 runs)
+     - 73 (1 runs)
+   * - sample
+     - not run
+     - 70 (3 runs)
+   * - frontend_noise
+     - 61 (3 runs)
+     - 68 (3 runs)
+   * - frontend_dc
+     - 41 (3 runs)
+     - 55 (3 runs)
+   * - integrator_leak
+     - 25 (3 runs)
+     - 29 (3 runs)
+   * - follower_ac
+     - 14 (3 runs)
+     - 24 (3 runs)
+   * - levelup
+     - 15 (3 runs)
+     - 21 (3 runs)
+   * - sink_settle
+     - 7 (3 runs)
+     - 13 (3 runs)
+   * - fault zero_long_pin
+     - 5 (1 runs)
+     - 8 (1 runs)
+   * - logic
+     - 5 (1 runs)
+     - 6 (1 runs)
+
 Schematic of the drawn core
 ---------------------------
 
