@@ -586,7 +586,7 @@ Rows of the design's own, extracted core:
      - −46.9 nA
      - not run
      - −66 to −34 nA
-   * - electrode current less Is at the signal conversion's start, after 2 ms with CLK held
+   * - electrode current less Is at the signal conversion's start, after 8 ms with CLK held
      - 1.99 nA
      - 2.08 nA
      - 2.10 nA
