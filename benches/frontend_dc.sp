@@ -5,6 +5,7 @@ frontend operating points at 0, 1 nA and 750 nA
 .include ../cells/leo_mirror.spice
 .include ../cells/leo_filter.spice
 .include ../cells/leo_series.spice
+.include ../cells/leo_poweron.spice
 
 * supply and bias
 vdda vdda 0 {vdd}
@@ -22,7 +23,8 @@ cdl el sol 100n
 isen el sol dc 0
 
 * input stage, loop closed as in the top level
-xfe ws re xf ng ng ndi nbias pbias pcas vdda 0 leo_frontend
+xpor vdda por 0 leo_poweron
+xfe ws re xf ng ng ndi nbias pbias pcas por vdda 0 leo_frontend
 xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 vmi nd ndi 0

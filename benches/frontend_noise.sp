@@ -16,7 +16,8 @@ cdl el sol 100n
 isen el sol dc 100n ac 1
 
 * input stage, loop closed as in the top level
-xfe ws re xf ng ng ndi nbias pbias pcas vdda 0 leo_frontend
+xpor vdda por 0 leo_poweron
+xfe ws re xf ng ng ndi nbias pbias pcas por vdda 0 leo_frontend
 xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 vmi nd ndi 0

@@ -10,7 +10,8 @@ xsink iref int dum dish disbh ncas vdda 0 leo_sink
 xmir nd int dum intenh intenbh nbias ncas pcas vdda 0 leo_mirror
 xint int dum dum vrst rsth rstbh pbias vdda 0 leo_integrator
 xcmp int vth cmp nbias pbias vdda vddd 0 leo_comparator
-xfe ws re xf ng ng nd nbias pbias pcas vdda 0 leo_frontend
+xpor vdda por 0 leo_poweron
+xfe ws re xf ng ng nd nbias pbias pcas por vdda 0 leo_frontend
 xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 vdish dish 0 0

@@ -5,6 +5,7 @@ sample's arrival, the discharged electrode joined to the open WE pin
 .include ../cells/leo_mirror.spice
 .include ../cells/leo_filter.spice
 .include ../cells/leo_series.spice
+.include ../cells/leo_poweron.spice
 
 * supply and bias
 vdda vdda 0 {vdd}
@@ -31,7 +32,8 @@ cdl el sol 100n
 rdry el sol 1e11
 
 * input stage, loop closed as in the top level
-xfe ws re xf ng ng ndi nbias pbias pcas vdda 0 leo_frontend
+xpor vdda por 0 leo_poweron
+xfe ws re xf ng ng ndi nbias pbias pcas por vdda 0 leo_frontend
 xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 vmi nd ndi 0

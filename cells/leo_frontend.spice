@@ -4,7 +4,7 @@
 * below 0.03 Hz, and the ota holds we on xf. ng is the follower's output and mg
 * the gate of mi; the top level joins them, and loop_ac breaks the loop there.
 
-.subckt leo_frontend we re xf ng mg nd nbias pbias pcas vdda vss
+.subckt leo_frontend we re xf ng mg nd nbias pbias pcas por vdda vss
 
 * id sources, both into nr, so d1 and d2 each carry id once the xr sink takes its share
 xs1a s1 pbias vdda vdda sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -67,16 +67,44 @@ xrd rn rn vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xbs xr byp xf xr sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xbd xf bypb xf xr sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* power-on delay, 0.8 pF lifted with vdda and drained by about 25 pA from the replica line,
-* so the bypass opens only after the slow loop has charged the double layer at
-* MI's ceiling of about 2.5 uA, 8 ms at the slow corner
-* Once drained it stays low while vdda is up, so a later drift of xr never closes the bypass.
-xcd vdda dly vdda vdda sg13_hv_pmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xq dly rn vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* power-on delay, 0.8 pF held at vss while the detector's por is high, then charged
+* by a copy of the replica line's current, so the bypass opens 11 to 14 ms after
+* a fast supply ramp, once the slow loop has charged the double layer at MI's
+* ceiling of about 2.5 uA, and 10 to 13 ms after the end of a 100 ms ramp
+* Every node of the delay sits on the open side when the operating point's gmin
+* steps start, so the solver never passes through a closed bypass.
+xcd vss dly vss vss sg13_hv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xq qd rn vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xqd qd qd vdda vdda sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xqm dly qd vdda vdda sg13_hv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* slope hold
+* While vdda rises faster than about 10 V/s, xss's charging current, eight times
+* over in xsh, outweighs xqh, and xsr keeps the delay reset until the bypass has
+* opened, so on a slow supply ramp the delay counts from the ramp's end. RE still
+* ramps with the supply, and xf follows it only in part once the bypass is open.
+* Reset, not a subtracted current, so the diode's slow tail after a fast ramp
+* adds only about 2 ms.
+xss vdda slp vdda vdda sg13_hv_pmos w=20u l=14u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xsd slp slp vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsh sh slp vss vss sg13_hv_nmos w=2.4u l=4u as=0.816p ad=0.816p ps=5.68u pd=5.68u
+xqh sh qd vdda vdda sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhn shb sh vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhp shb sh vdda vdda sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsr dly shb sr vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xse sr bypb vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* delay inverters, the first long so that the slow ramp through its threshold draws little
-xi1n dn dly vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xi1p dn dly vdda vdda sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* hold, three times as strong as xdl
+xdh dly por vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* latch, so the bypass snaps open and stays open against any kick
+* The extracted lanes of byp and dn couple dly by a few millivolts as the bypass
+* opens, which without it made the delay's end ring.
+xdl dly bypb vdda vdda sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* delay inverters, the first two long so that the slow ramp through their threshold draws little
+xi0n dlb dly vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi0p dlb dly vdda vdda sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi1n dn dlb vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi1p dn dlb vdda vdda sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2n bypb dn vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2p bypb dn vdda vdda sg13_hv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xi3n byp bypb vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -11,8 +11,11 @@ xld dis dish disbh vddd vdda vss leo_levelup
 xbias iref nbias pbias ncas pcas vdda vss leo_bias
 xsink iref int dum dish disbh ncas vdda vss leo_sink
 
+* power-on detector, which keeps the reference filter's bypass closed until release
+xpor vdda por vss leo_poweron
+
 * input stage and copy; ng is the loop's break point in loop_ac
-xfe ws re xf ng ng nd nbias pbias pcas vdda vss leo_frontend
+xfe ws re xf ng ng nd nbias pbias pcas por vdda vss leo_frontend
 xrs ws we vss leo_series
 xflt xf re vss leo_filter
 xmir nd int dum intenh intenbh nbias ncas pcas vdda vss leo_mirror

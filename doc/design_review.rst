@@ -399,17 +399,15 @@ part in it, who worked each case on the landed netlists at typ.
        45 ms with VDDA near 1.5 V, XF was left 206 mV below XR, the bias read
        −7.7 mV and the double layer drew 24.8 nA 25 ms after the ramp.
      - serious
-     - open. A VDDA level detector with hysteresis, a self-biased reference
-       against a third of VDDA, was designed with a slope hold that starts the
-       delay at a slow ramp's end. In the channel's startup bench it met the
-       start-up rows at typ and slow over 10 us and 100 ms ramps (settling
-       7.85 and 9.16 ms, 0.033 and 0.035 nA at 20 ms), and the run at fast
-       stopped with the time step too small. With it in the channel the
-       operating points of the conversion, power, model and slow front-end
-       benches failed in CI, so it was taken back out and the channel keeps
-       the slope-lifted delay.
-     - the startup bench from a 10 us ramp with VDDD up and held at zero
-       (``we_error_20ms``); the 100 ms ramp waits for the detector
+     - A VDDA level detector with hysteresis (leo_poweron, a self-biased
+       reference against a third of VDDA) holds the delay reset while VDDA is
+       low, and a slope hold keeps it reset while VDDA still rises faster than
+       about 10 V/s, so after a slow ramp the delay counts from the ramp's end.
+       The delay charges upward from VSS, and the detector holds its comparator
+       on the released side until its reference runs, so that the solver's
+       operating points never pass through a closed bypass.
+     - the startup bench over a 10 us ramp with VDDD up and held at zero and
+       over a 100 ms ramp, every corner (``we_error_20ms``, ``startup``)
    * - 30
      - The input loop was stable only with a low-impedance electrode: −9.6 deg
        with the WE pin open at 10 pF, 22.5 deg at 750 nA with a 20 kohm
@@ -490,10 +488,14 @@ good to about a factor of two.
        bypass would stay closed at the 3.0 V minimum, and every bench but
        startup forces the open state.
      - serious
-     - open with case 29. The detector designed for it released at 2.60 V and
-       fell back at 2.45 V at typ in its own bench, but it is not in the
-       channel.
-     - none in CI yet
+     - The detector releases at 2.30, 2.60 and 2.84 V at fast, typ and slow,
+       above the 2.07 V at which the bias reference has settled at its slowest
+       corner, and rearms about 150 mV lower. No bench forces its state, and
+       its own bench finds it released in three operating points without
+       estimates.
+     - the poweron bench, rows ``poweron_rise``, ``poweron_fall`` and
+       ``poweron_released`` at every corner and in the crossings run, and the
+       fault ``poweron_well``
    * - 36
      - The OTA's tail nodes couple into XF through the input pair's gate
        capacitance, and the pseudo-resistor then holds the shift for seconds.
@@ -512,4 +514,4 @@ good to about a factor of two.
        when the bypass opens and XF is pulled as it recovers.
      - serious
      - leo_bias has no filter on any line, so nothing needs shorting
-     - the startup rows from a 10 us ramp, and the sample row
+     - the startup rows over both ramps, and the sample row

@@ -349,7 +349,8 @@ Power-on detector broke the channel's operating points
    typ, the front end's dc bench at slow and the loop with the pin open failed
    gmin and source stepping, and the pseudo-transient fallback powered the
    delay up with the bypass closed. The detector was taken back out of the
-   channel until its reference has a single dc state that the solver finds.
+   channel for a time, and came back with the reference check of the next note
+   but one.
 
 Bypass opened before the slow loop had charged the electrode
    With the slow OTA, the double layer charges at MI's ceiling of about 2.5 uA
@@ -360,3 +361,42 @@ Bypass opened before the slow loop had charged the electrode
    9.2, 11.3 and 13.8 ms at slow, typ and fast, with 0.024, 0.033 and
    0.038 nA at 20 ms (``signoff sim signoff/leoslope.toml startup --corner C``,
    extracted front end).
+
+Detector's hold took the operating point through a closed bypass
+   With the detector back in the channel and no node estimates, the front end's
+   dc bench at slow still failed gmin, true gmin and source stepping. With an
+   ideal level on the hold, or with the hold's gate cut, it converged, and a
+   sweep of a shunt conductance on every node of the detector alone showed why:
+   from 1e-6 to 1e-9 S the shunt starves the reference while xp3, its gate
+   pulled low, still lifts the comparator node, so the detector reads VDDA as
+   low and the hold closes the bypass. The bypass then reopened at a small shunt,
+   where XF is held by little but the shunt, and the solver lost it. A reference
+   check (xoff) now holds the comparator on the released side until the
+   reference carries current, and every operating point of the channel converges
+   without estimates (``signoff sim signoff/leoslope.toml frontend_dc --corner
+   slow``, ``loop_ac --corner slow``, ``conversion --corner typ``).
+
+Slope hold's tail doubled the delay
+   The first slope hold subtracted four times the ramp current of a 1.8 pF
+   capacitor from the delay's charging current. After a 10 us ramp its diode
+   discharges the capacitor with a current that falls only as 1/t, which took
+   another 1 to 2 pC from the delay, and the bypass opened at 23 ms at slow and
+   later than 25 ms at typ and fast. The hold is now a comparator that keeps the
+   delay reset while eight times the ramp current outweighs a copy of the
+   charging current, so the tail counts only until it falls below that, about
+   8 ms after a fast ramp, and the delay then runs at full rate. A first cut of
+   that comparator, with four times the ramp current of 1.8 pF against a
+   quarter of the charging current, had not released 11 ms after the ramp at
+   typ, and it now weighs eight times the ramp current of 1.26 pF against the
+   full charging current.
+
+Release stopped the 100 ms ramp at a 50 us step
+   The detector's release is a regenerative edge, and at typ the run over a
+   100 ms ramp stopped with the time step too small as por fell. That run now
+   takes a 10 us step limit.
+
+Held-logic start-up at fast at a 2 us step
+   With VDDD held at zero the level shifters' latches drift and snap, and at the
+   fast corner one of them stopped the run at 0.46 ms with the time step too
+   small, at 10 us and again at 2 us once the detector was in the channel. That
+   run takes a 1 us step limit.

@@ -48,7 +48,8 @@ rre sol re 1k
 rwe we el 2k
 cdl el sol 100n
 isen el sol dc {current}
-xfe ws re xf ng ng nd nbias pbias pcas vdda 0 leo_frontend
+xpor vdda por 0 leo_poweron
+xfe ws re xf ng ng nd nbias pbias pcas por vdda 0 leo_frontend
 xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 """

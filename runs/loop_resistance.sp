@@ -19,7 +19,8 @@ cpin we 0 1f
 * loop break, voltage and current injection at the ota output
 vinj mg ng dc 0 ac 1
 iinj 0 ng dc 0 ac 0
-xfe ws re xf ng mg nd nbias pbias pcas vdda 0 leo_frontend
+xpor vdda por 0 leo_poweron
+xfe ws re xf ng mg nd nbias pbias pcas por vdda 0 leo_frontend
 xrs ws we 0 leo_series
 xflt xf re 0 leo_filter
 

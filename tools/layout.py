@@ -33,20 +33,20 @@ ROWS = {
     ],
     "leo_frontend": [
         [("pmos", ["xtp*", "xfs", "xs2*", "xc2", "xc1", "xs1*"])],
-        [("nmos", ["xrd", "xrm", "xrn", "xq", "xi*n"]), ("pmos", ["xi*p", "xcd", "xrs*"])],
+        [("nmos", ["xrd", "xrm", "xrn", "xq", "xsd", "xsh", "xsr", "xse", "xdh", "xcd", "xhn", "xi*n"]), ("pmos", ["xi*p", "xhp", "xqd", "xqm", "xqh", "xdl", "xrs*"])],
         [("pmos", ["xrr", "xrf", "xrw", "xbd", "xbs"]), ("pmos", ["xrv"]),
          ("pmos", ["dummy:xpa*", ("xpa*", "xpb*"), "dummy:xpa*"]), ("pmos", ["xfo"])],
         [("nmos", ["xd2"]), ("nmos", ["dummy:xna*", ("xna*", "xnb*"), "dummy:xna*"]), ("nmos", ["xmi"])],
         [("nmos", ["xd1", "xtn*", "xdm*", "xdb*"])],
         [("nmos", ["xk*"]), ("pmos", ["xop*", "xoc*"])],
         [("nmos", ["xoa*", "xob*"])],
-        [("pmos", ["xcm*"])],
+        [("pmos", ["xcm*", "xss"])],
     ],
 }
 
 # high-impedance nets, kept off the lanes and strap tracks next to switching ones
 QUIET = {"leo_frontend": {"xf"}}
-SWITCHING = {"leo_frontend": {"byp", "bypb", "dly", "dn"}}
+SWITCHING = {"leo_frontend": {"byp", "bypb", "dly", "dlb", "dn", "por", "sh", "shb"}}
 
 MODELS = {"sg13_hv_pmos": ("pmos", "pmosHV", "phv"), "sg13_hv_nmos": ("nmos", "nmosHV", "nhv")}
 TAPS = {"pmos": ("ntap1", "ntap"), "nmos": ("ptap1", "ptap")}
