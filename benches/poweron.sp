@@ -1,7 +1,7 @@
 power-on detector thresholds on a slow supply ramp, and its current at 3.3 V
 
-* 15 V/s through both thresholds, with a hold at 3.3 V between the ramps
-vdda vdda 0 pwl(0 0 10m 1.8 130m 3.6 140m 3.6 150m 3.3 170m 3.3 290m 1.5)
+* 15 V/s through both thresholds, with a hold at the corner's supply between the ramps
+vdda vdda 0 pwl(0 0 10m 1.8 130m 3.6 140m 3.6 150m {vdd} 170m {vdd} 290m 1.5)
 xdut vdda por 0 leo_poweron
 
 * por's load in the front end, the hold's gate and its wire
@@ -12,7 +12,7 @@ cpor por 0 10f
 set num_threads=1
 set failed = 0
 
-* one state, released, from 3.0 V up; the detector's nodes get no estimates
+* one state, released, from 3.0 V up, from the cell's own estimates
 let released_ops = 0
 foreach supply 3.0 3.3 3.6
   alter vdda dc=$supply
@@ -48,8 +48,8 @@ if $failed = 0
   let rise_v = rise_first
   let fall_v = fall_first
   let hysteresis_mv = 1e3 * (rise_v - fall_v)
-  let idd_3v3_na = -1e9 * idd
-  print rise_v fall_v hysteresis_mv idd_3v3_na
+  let idd_na = -1e9 * idd
+  print rise_v fall_v hysteresis_mv idd_na
 end
 .endc
 .end

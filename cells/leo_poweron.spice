@@ -65,4 +65,10 @@ xi2p por b vdda vdda sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.
 xi3n rdy por vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi3p rdy por vdda vdda sg13_hv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
+* released estimates at 3.3 V
+* With mismatch at the slow corner, two of ten samples of the channel still lost
+* gmin stepping, which passes through por high while the shunt starves the
+* reference, so every operating point starts from the released state.
+.nodeset v(por)=0 v(rdy)=3.3 v(b)=3.3 v(a)=0.06 v(rf)=0.01 v(pg)=2.75 v(ng)=0.52
+.nodeset v(sr)=3.24 v(t2)=2.2 v(t1)=1.1 v(st)=0.01
 .ends leo_poweron

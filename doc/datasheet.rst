@@ -32,14 +32,15 @@ discharges INT until a comparator edge, and the sequencer counts the discharge
 in clocks. Charge and discharge use the same capacitor, so its value and its
 corner drop out of the gain.
 
-At power-up a switch across the pseudo-resistor holds XF on XR. A delay on
-VDDA (a 0.5 pF capacitor lifted with the supply and drained by about 25 pA)
-opens it once, 9 to 14 ms after the supply comes up, and it stays open until
-VDDA falls. It follows no clock, RST_N or START, so the filter settles whether
-the logic is running or VDDD is still off, and no opening ever happens during a
-conversion. The delay holds the bypass closed only while VDDA rises faster than
-about 50 V/s (Design review, case 29), so a slower supply ramp can open it
-before the reference has settled.
+At power-up a switch across the pseudo-resistor holds XF on XR. A level
+detector on VDDA (leo_poweron, a self-biased reference against a third of VDDA)
+holds the delay that opens it reset until VDDA passes its upper threshold, and a
+slope hold keeps the delay reset while VDDA still rises faster than about
+10 V/s. The delay then opens the switch once, 11 to 14 ms after a fast supply
+ramp and 10 to 13 ms after the end of a slow one, and the switch stays open
+until VDDA falls below the detector's lower threshold. None of it follows a
+clock, RST_N or START, so the filter settles whether the logic is running or
+VDDD is still off, and no opening ever happens during a conversion.
 
 Block diagram
 -------------
@@ -51,7 +52,8 @@ Block diagram
           │   └─ XR ─ Id sink
           │       ├─ pseudo-resistor, about 2e11 ohm ───────┬─ XF ─ OTA (+)
           │       └─ bypass, closed from power-up until     │
-          │          a VDDA delay ends, then open           │
+          │          the VDDA detector has released and     │
+          │          the delay ends, then open              │
           └─ filter capacitor 40 pF (leo_filter) ───────────┘
      WE ─ 8 kohm (leo_series) ─┐
      WS ──┬────────────────────┴─────────────────────────────── OTA (−)
@@ -251,10 +253,10 @@ Using the channel
 
 The meter must:
 
-* ramp VDDA faster than about 50 V/s, and wait 20 ms after it has come up
-  before the first zero or conversion, because the reference filter's bypass
-  opens 9 to 14 ms after power-up and the charge of its opening reaches the
-  electrode multiplied by about 2500;
+* wait 20 ms after VDDA has passed the detector's upper threshold and
+  stopped rising before the first zero or conversion, because the reference
+  filter's bypass opens up to 14 ms after that and the charge of its opening
+  reaches the electrode multiplied by about 2500;
 * wait at least 8 ms after any change of the electrode current, and after the
   sample arrives on the strip, before a zero or a conversion, because the
   100 nF double layer settles through the electrode's 2 kohm and the 8 kohm
@@ -352,6 +354,52 @@ Input stage, extracted core:
    Figure 4. Electrode bias over the supply ramp with the electrode discharged,
    typical and slow corners, extracted core (``make figures``, the startup
    bench).
+
+Power-on detector (leo_poweron, a schematic), from the poweron bench, a 15 V/s
+ramp up to 3.6 V and down to 1.5 V, and the start-up bench on the extracted
+front end:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Slow
+     - Typical
+     - Fast
+     - Limit
+   * - upper threshold, VDDA at which the delay is released
+     - 2.840 V
+     - 2.603 V
+     - 2.299 V
+     - 2.2 to 2.9 V
+   * - lower threshold, VDDA at which the delay is reset and the bypass closed
+       again
+     - 2.690 V
+     - 2.450 V
+     - 2.139 V
+     - at least 2.1 V
+   * - supply current at the corner's supply
+     - 18.2 nA
+     - 22.7 nA
+     - 27.8 nA
+     -
+   * - bypass opening after a 10 us ramp
+     - 11.4 ms
+     - 12.2 ms
+     - 13.4 ms
+     -
+   * - bypass opening after the end of a 100 ms ramp
+     - 10.3 ms
+     - 11.2 ms
+     - 12.3 ms
+     -
+   * - double-layer current 20 ms after the ramp's end, worst of a 10 us ramp
+       with VDDD up and held at zero and a 100 ms ramp
+     - 0.031 nA
+     - 0.040 nA
+     - 0.041 nA
+     - at most 0.05 nA
 
 Conversion, extracted core, transistors at every block. The gain errors are
 edge-timed, after zero subtraction and before trim. Each of these figures is the
@@ -812,8 +860,8 @@ leo_sink.toml.
 
 The filter node xf sits behind about 2e11 ohm, so it takes the lowest lane of both
 input-pair rows, and the pseudo-resistor and bypass switch are placed at the end
-of the PMOS pair's row. No lane or strap of the switching nets (byp, bypb, dly
-and dn) runs beside it.
+of the PMOS pair's row. No lane or strap of the switching nets (the delay's dly,
+dlb and dn, the slope hold's sh and shb, por, byp and bypb) runs beside it.
 
 .. list-table::
    :header-rows: 1
@@ -823,7 +871,7 @@ and dn) runs beside it.
      - Size
      - Matching
    * - leo_frontend
-     - 247.6 × 154.4 um
+     - 289.2 × 222.2 um
      - PMOS and NMOS input pairs each common-centroid (ABBA) with dummies at
        the row ends and tap columns at mirrored places, D1 in the row under
        D2, the Id source strings and the XR and Ib sink strings side by side, the output mirror

@@ -490,9 +490,10 @@ good to about a factor of two.
      - serious
      - The detector releases at 2.30, 2.60 and 2.84 V at fast, typ and slow,
        above the 2.07 V at which the bias reference has settled at its slowest
-       corner, and rearms about 150 mV lower. No bench forces its state, and
-       its own bench finds it released in three operating points without
-       estimates.
+       corner, and rearms about 150 mV lower. The cell carries estimates of
+       its released state for the operating point, because with mismatch at
+       slow the solver's gmin steps could still pass through a hold, and its
+       own bench finds it released at 3.0, 3.3 and 3.6 V.
      - the poweron bench, rows ``poweron_rise``, ``poweron_fall`` and
        ``poweron_released`` at every corner and in the crossings run, and the
        fault ``poweron_well``

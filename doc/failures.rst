@@ -372,9 +372,15 @@ Detector's hold took the operating point through a closed bypass
    low and the hold closes the bypass. The bypass then reopened at a small shunt,
    where XF is held by little but the shunt, and the solver lost it. A reference
    check (xoff) now holds the comparator on the released side until the
-   reference carries current, and every operating point of the channel converges
-   without estimates (``signoff sim signoff/leoslope.toml frontend_dc --corner
-   slow``, ``loop_ac --corner slow``, ``conversion --corner typ``).
+   reference carries current, and every operating point of the nominal channel
+   converged without estimates (``signoff sim signoff/leoslope.toml frontend_dc
+   --corner slow``, ``loop_ac --corner slow``, ``conversion --corner typ``). In
+   CI's run of commit 9dc4fd8, two of the ten mismatch samples of low_current at
+   slow (4 and 10) still failed every stepping method, and the pseudo-transient
+   fallback left the bypass closed, so error_1na and zero_residue had no value
+   there. A shunt sweep of sample 4 found por at 1.86 V at 1e-6 S. The detector's
+   cell now carries estimates of its released state, with which both samples
+   converge.
 
 Slope hold's tail doubled the delay
    The first slope hold subtracted four times the ramp current of a 1.8 pF

@@ -463,6 +463,85 @@ edges bound the step anyway. ``signoff sim signoff/leoslope.toml function
 The model's agreement was 0.284% at fast with the new front end before the
 steering term, and 0.012% at typical with it.
 
+Start-up for every supply ramp
+-----------------------------
+
+The power-on delay now counts from the moment VDDA is usable (Design review,
+cases 29, 35 and 37). A level detector (leo_poweron) holds the delay reset while
+VDDA is below its upper threshold, and a slope hold in the front end keeps it
+reset while VDDA still rises. Every figure below comes from ``signoff sim
+signoff/leoslope.toml BENCH --corner C`` on the extracted front end, with
+leo_poweron as a schematic. The steps are given in the order they were tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Step
+     - Result
+   * - detector with an nmos comparator against its reference's copy and node
+       estimates inside the cell; delay drained from VDDA under a pmos hold
+     - poweron bench at every corner, conversion and power at typical passed;
+       frontend_dc at slow failed gmin, true gmin and source stepping
+   * - the delay charged up from VSS under an nmos hold
+     - frontend_dc at slow failed the same way
+   * - reference check (xoff) in the detector, estimates taken out of the cell
+     - frontend_dc and loop_ac at slow, conversion at typical and sample at
+       every corner passed with no operating-point step failing; in CI two of
+       the ten mismatch samples of low_current at slow still failed
+   * - released estimates back in the detector's cell
+     - those two samples' operating points converged with the bypass open
+   * - no slope hold, delay 0.8 pF charged by a 0.3/4 um copy
+     - 10 us ramps: bypass open at 5.0, 5.9 and 6.9 ms at slow, typical and
+       fast, 0.164 nA at 20 ms at slow
+   * - the same with a 0.3/10 um copy
+     - 10 us ramps: open at 13.4, 16.4 and 19.6 ms, 0.042, 0.139 and 4.4 nA;
+       100 ms ramp at fast: open 12 ms before the ramp's end, 0.136 nA
+   * - slope hold subtracting four times the ramp current of 1.8 pF, 0.3/7 um
+       copy
+     - 10 us ramps: open at 23.3 ms at slow, not within 25 ms at typical and
+       fast
+   * - slope hold as a reset, eight times the ramp current of 1.26 pF against
+       the full charging current, 0.3/5.5 um copy
+     - 10 us ramps: open at 15.1, 16.8 and 19.0 ms; 100 ms ramp: open 13.9 and
+       17.9 ms after its end at slow and fast, 0.60 nA at fast
+   * - the same with a 0.3/3 um copy (kept)
+     - every start-up row met at every corner, table below
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Start-up, kept design
+     - Slow
+     - Typical
+     - Fast
+   * - 10 us ramp, VDDD up: bypass open, double-layer current at 20 ms
+     - 11.40 ms, 0.031 nA
+     - 12.24 ms, 0.040 nA
+     - 13.41 ms, 0.038 nA
+   * - 10 us ramp, VDDD held at zero
+     - 11.40 ms, 0.031 nA
+     - 12.24 ms, 0.040 nA
+     - 13.41 ms, 0.036 nA
+   * - 100 ms ramp: release before the ramp's end, bypass open after it,
+       current 20 ms after it
+     - 5.1 ms, 10.28 ms, 0.021 nA
+     - 20.9 ms, 11.23 ms, 0.029 nA
+     - 35.9 ms, 12.34 ms, 0.041 nA
+   * - bias within 1 mV of its final value, after the ramp's end
+     - 9.15 ms
+     - 7.85 ms
+     - 7.22 ms
+
+The detector's own bench (poweron, a 15 V/s ramp up and down) gave a release at
+2.840, 2.603 and 2.299 V and a rearm at 2.690, 2.450 and 2.139 V at slow,
+typical and fast, 150 to 160 mV of hysteresis, and 18.2, 22.7 and 27.8 nA from
+VDDA at the corner's supply. With its reference check it first failed its own bench at slow, where por
+did not yet hold at 0.9 V, because the reference starts near 0.92 V there; the
+bench checks the hold from 1.1 V. The planted fault (the divider's middle diode
+with its well on VDDA) moved the release to 3.07 V at typical.
+
 Planted fault for the model
 ---------------------------
 

@@ -25,12 +25,13 @@ comparator edge, and the discharge time is the result. Charge and discharge use
 the same capacitor, so its value drops out of the gain.
 
 The filter is brought to XR at power-up by a bypass switch across the
-pseudo-resistor, which a delay on VDDA opens once, 9 to 14 ms after the supply
-comes up, and which stays open until VDDA falls. It follows no clock and no
-logic input, so a meter must wait 20 ms after power-up before the first zero.
-The delay is lifted by VDDA's slope, so it holds the bypass closed only while
-VDDA rises faster than about 50 V/s; a supply that ramps more slowly is not
-supported yet (Design review, case 29).
+pseudo-resistor. A level detector on VDDA (leo_poweron) holds the delay that
+opens it reset until VDDA passes the detector's upper threshold, between 2.3 and
+2.9 V, and a slope hold keeps it reset while VDDA still rises, so the switch
+opens once, 11 to 14 ms after a fast supply ramp and 10 to 13 ms after the end of
+a slow one, and stays open until VDDA falls below the lower threshold. It follows
+no clock and no logic input, so a meter must wait 20 ms after VDDA has passed the
+upper threshold and stopped rising before the first zero.
 
 ## Block diagram
 
@@ -40,7 +41,8 @@ supported yet (Design review, case 29).
       │   └─ XR ─ Id sink
       │       ├─ pseudo-resistor, about 2e11 ohm ───────┬─ XF ─ OTA (+)
       │       └─ bypass, closed from power-up until     │
-      │          a VDDA delay ends, then open           │
+      │          the VDDA detector has released and     │
+      │          the delay ends, then open              │
       └─ filter capacitor 40 pF (leo_filter) ───────────┘
  WE ─ 8 kohm (leo_series) ─┐
  WS ──┬────────────────────┴─────────────────────────────── OTA (−)
@@ -193,11 +195,12 @@ NWell and ntaps of its own, and one thick-oxide marker covers the block. Sizes
 are read from cells/*.spice and devices are placed by instance-name patterns, so
 a change of size or of the number of parallel devices needs no edit of the
 script. In the front end, xf takes the lowest lane in both input-pair rows, and
-no lane or strap of byp, bypb, dly or dn runs beside it.
+no lane or strap of the delay's, the slope hold's or the bypass's switching nets
+runs beside it.
 
 | Block | Size | Matching |
 |---|---|---|
-| leo_frontend | 247.6 × 154.4 um | PMOS and NMOS input pairs each common-centroid (ABBA) with dummies at the row ends and tap columns at mirrored places, D1 in the row under D2, the Id source strings and the XR and Ib sink strings side by side, the output mirror side by side in one orientation |
+| leo_frontend | 289.2 × 222.2 um | PMOS and NMOS input pairs each common-centroid (ABBA) with dummies at the row ends and tap columns at mirrored places, D1 in the row under D2, the Id source strings and the XR and Ib sink strings side by side, the output mirror side by side in one orientation |
 | leo_mirror | 94.7 × 44.9 um | input and output sides common-centroid (ABBA) with dummies at the row ends, cancel sink string in one orientation |
 | leo_sink | 115.7 × 49.4 um | reference and output sides interdigitated with dummies at the row ends |
 
