@@ -12,7 +12,7 @@ cpor por 0 10f
 set num_threads=1
 set failed = 0
 
-* one state, released, from 3.0 V up, from the cell's own estimates
+* one state, released, from 3.0 V up; the detector's nodes get no estimates
 let released_ops = 0
 foreach supply 3.0 3.3 3.6
   alter vdda dc=$supply

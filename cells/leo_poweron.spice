@@ -65,11 +65,4 @@ xi2p por b vdda vdda sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.
 xi3n rdy por vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi3p rdy por vdda vdda sg13_hv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* released estimates
-* With mismatch at the slow corner, two of ten samples of the channel still lost
-* gmin stepping, which passes through por high while the shunt starves the
-* reference, so every operating point starts from the released state. Only nodes
-* that sit near a fixed level at every supply get one; a pg estimate made for
-* 3.3 V starved the reference at 3.0 V and lost the same samples again.
-.nodeset v(por)=0 v(a)=0.06 v(rf)=0.01 v(ng)=0.55 v(t1)=1.1 v(st)=0.01
 .ends leo_poweron

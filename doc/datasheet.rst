@@ -276,19 +276,36 @@ Electrical characteristics
 Every row below was run at three corners: typical (tt, 3.3 V, 27 C, VDDD
 1.2 V), slow (ss, 3.0 V, 0 C, wcs passives, VDDD 1.08 V) and fast (ff, 3.6 V,
 70 C, bcs passives, VDDD 1.32 V). The least, typical and greatest values are over
-those corners from CI's signoff run of commit 8f1f261 (``.ci/run`` in a clean
+those corners from CI's signoff run of commit 9dc4fd8 (``.ci/run`` in a clean
 clone), with the drawn core (leo_frontend, leo_mirror, leo_sink) as extracted
 from its layout and the other blocks as schematics with junction areas and
-estimated wire loads. The column "schematic" gives the least and greatest of the
-same row with the drawn blocks' schematics in their place, from ``make
-schematic`` (``signoff sim --schematic``, the nominal sample, and 30 seeds for
-the two rows over mismatch at typical). At the slow corner four of its benches
+estimated wire loads. The model's rows come from the numpy model of
+leoslope/model.py with its parameters taken from block runs of the extracted
+core at each corner.
+
+The channel's configuration ended ``SIGNOFF FAIL`` in that run. Two of the 30
+low_current runs at slow (mismatch samples 4 and 10) gave no value, because no
+falling CMP edge was found after the discharge started, so the 1 nA row and the
+zero-input residue are given over the other 28 runs. signoff rejected the deck
+of the detector's own bench (poweron) because it did not yet take the corner's
+supply, so the detector's rows and its planted fault (poweron_well) were not
+judged. The OTA's input noise density at 1 kHz is not met and stands in the
+pending list. Every other row is met. The detector's bench has since been given
+the corner's supply, and no full CI run of that commit was made.
+
+The column "schematic" is older than the others and was not rerun for the
+present front end. It gives the least and greatest of the same row with the
+drawn blocks' schematics in their place, from ``make schematic`` of commit
+8f1f261 (``signoff sim --schematic``, the nominal sample, and 30 seeds for the
+two rows over mismatch at typical). That commit's front end had no series
+resistor, no 1:42 copies in its OTA and no power-on detector, so the column
+shows how far the schematics and the extraction agreed then, not what the
+present schematics give. A cell reads "not run" where that run had no bench for
+the row or the row was added later. At the slow corner four of its benches
 (function, conversion, low_current and the model) found no operating point on
 the schematics and printed no figure, which is kept as a listed miss of that run
 (Recorded runs, Schematic of the drawn core), so those cells give the typical
-and fast corners only. The model's rows come from the numpy model of
-leoslope/model.py with its parameters taken from block runs of the extracted
-core at each corner.
+and fast corners only.
 
 Input stage, extracted core:
 
@@ -303,35 +320,60 @@ Input stage, extracted core:
      - Schematic
      - Limit
    * - electrode bias, WE less RE, the further of 1 nA and 750 nA from 200 mV
+     - 183.8 mV
      - 190.3 mV
-     - 195.8 mV
-     - 208.4 mV
+     - 208.7 mV
      - 190.5 to 208.6 mV
      - 150 to 250 mV
    * - bias change, 1 nA to 750 nA, magnitude
-     - 0.050 mV
-     - 0.379 mV
-     - 0.379 mV
+     - 4.45 mV
+     - 6.37 mV
+     - 6.79 mV
      - 0.066 to 0.357 mV
      - at most 10 mV
    * - input loop phase margin at 1 nA, electrode as load
-     - 87.3 deg
-     - 88.1 deg
-     - 89.4 deg
+     - 77.1 deg
+     - 80.7 deg
+     - 82.8 deg
      - 87.8 to 90.0 deg
      - at least 45 deg
    * - input loop phase margin at 750 nA
-     - 73.6 deg
-     - 75.0 deg
-     - 77.3 deg
+     - 85.0 deg
+     - 85.5 deg
+     - 85.7 deg
      - 74.4 to 78.1 deg
      - at least 45 deg
+   * - input loop phase margin at 1 nA, electrode's series resistance 20 kohm
+     - 87.0 deg
+     - 87.1 deg
+     - 87.1 deg
+     - not run
+     - at least 45 deg
+   * - input loop phase margin at 750 nA, series resistance 20 kohm
+     - 84.7 deg
+     - 85.0 deg
+     - 85.4 deg
+     - not run
+     - at least 45 deg
+   * - input loop phase margin with the WE pin open and 20 pF on it
+     - 63.0 deg
+     - 63.3 deg
+     - 63.6 deg
+     - not run
+     - at least 45 deg
    * - start-up, supply ramp with a discharged electrode until the bias stays within 1 mV, VDDD up and held at zero
-     - 5.49 ms
-     - 6.09 ms
-     - 7.49 ms
+     - 7.22 ms
+     - 7.85 ms
+     - 9.15 ms
      - 5.49 to 7.49 ms
      - at most 20 ms
+   * - shift of XF over the 10 ms after the discharged electrode joins the open
+       WE pin, bypass already open
+     - 0.063 mV
+     - 0.075 mV
+     - 0.116 mV
+     - not run
+     - at most 1 mV
 
 
 .. figure:: figures/loop_ac.png
@@ -355,9 +397,13 @@ Input stage, extracted core:
    typical and slow corners, extracted core (``make figures``, the startup
    bench).
 
-Power-on detector (leo_poweron, a schematic), from the poweron bench, a 15 V/s
-ramp up to 3.6 V and down to 1.5 V, and the start-up bench on the extracted
-front end:
+Power-on detector (leo_poweron, a schematic). The bypass and double-layer rows
+come from the start-up bench of the same CI run of commit 9dc4fd8, on the
+extracted front end. That run did not simulate the detector's own bench
+(poweron, a 15 V/s ramp up to 3.6 V and down to 1.5 V), so the thresholds and
+the supply current come from that bench as it now stands, holding the corner's
+supply between the ramps, run on its own with ``signoff sim`` at each corner
+(Recorded runs, Start-up for every supply ramp).
 
 .. list-table::
    :header-rows: 1
@@ -404,9 +450,10 @@ front end:
 Conversion, extracted core, transistors at every block. The gain errors are
 edge-timed, after zero subtraction and before trim. Each of these figures is the
 mean that many conversions approach. The last column gives the scatter of a
-single conversion at 100 nA over the three corners (see Noise), which is far
-more than the 1 nA row's limit. A result that subtracts a zero stored from one
-conversion carries the zero's scatter too, about 1.4 times as much in all.
+single conversion at 100 nA over the three corners (see Noise), which in the
+short setting is less than half the 1 nA row's limit. A result that subtracts a
+zero stored from one conversion carries the zero's scatter too, about 1.4 times
+as much in all.
 
 .. list-table::
    :header-rows: 1
@@ -420,57 +467,58 @@ conversion carries the zero's scatter too, about 1.4 times as much in all.
      - Limit
      - Noise, one conversion
    * - gain error at 10 nA, short setting, zero subtracted, no mismatch, magnitude
-     - 0.0069%
-     - 0.0088%
-     - 0.0217%
+     - 0.0051%
+     - 0.0101%
+     - 0.0220%
      - 0.0206 to 0.0256% (typ, fast)
      - at most 1%
-     - 0.96 to 1.14 nA rms (short)
+     - 0.20 to 0.22 nA rms (short)
    * - gain error at 100 nA
-     - 0.0004%
-     - 0.0047%
-     - 0.0095%
+     - 0.0011%
+     - 0.0011%
+     - 0.0072%
      - 0.0144 to 0.0187% (typ, fast)
      - at most 1%
-     - 0.96 to 1.14 nA rms (short)
+     - 0.20 to 0.22 nA rms (short)
    * - gain error at 750 nA
-     - 0.0039%
-     - 0.0137%
-     - 0.0137%
+     - 0.0028%
+     - 0.0132%
+     - 0.0134%
      - 0.0225 to 0.0302% (typ, fast)
      - at most 1%
-     - 0.96 to 1.14 nA rms (short)
+     - 0.20 to 0.22 nA rms (short)
    * - gain at 10 nA, standard deviation over 30 mismatch seeds, typical corner
      - 
-     - 0.55%
+     - 0.47%
      - 
      - 0.43%
      - at most 1.5%
-     - 0.96 to 1.14 nA rms (short)
-   * - 1 nA conversion less a zero-input one, 10 mismatch seeds a corner
-     - −0.0107 nA
-     - −0.0087 to +0.0119 nA
-     - +0.0126 nA
+     - 0.20 to 0.22 nA rms (short)
+   * - 1 nA conversion less a zero-input one, 10 mismatch seeds a corner, over
+       the 28 runs that gave a value (none from samples 4 and 10 at slow)
+     - −0.0088 nA
+     - −0.0082 to +0.0088 nA
+     - +0.0088 nA
      - −0.0002 to +0.0004 nA (nominal seed, typ and fast)
      - −0.5 to +0.5 nA
-     - 0.96 to 1.14 nA rms (short)
+     - 0.20 to 0.22 nA rms (short)
    * - RESULT at 750 nA after the stored zero, short setting
      - 750.0 nA
      - 750.0 nA
      - 750.0 nA
      - 750.0 nA (typ, fast)
      - 734 to 766 nA
-     - 0.96 to 1.14 nA rms (short)
+     - 0.20 to 0.22 nA rms (short)
    * - RESULT at 100 nA after the stored zero, long setting, typical corner
      - 
      - 99.6 nA
      - 
      - not run
      - 98 to 102 nA
-     - 0.20 to 0.23 nA rms (long)
+     - 0.11 to 0.14 nA rms (long)
    * - power at 3.3 V less the sensor current, its copy and the discharge current, typical corner
      - 
-     - 42.9 uW
+     - 43.1 uW
      - 
      - 42.9 uW
      - at most 65 uW
@@ -496,23 +544,23 @@ Model, with its parameters from block runs of the same netlists at each corner:
      - Schematic
      - Limit
    * - model against transistors on the discharge-to-integrate time ratio at 100 nA, short setting, magnitude
-     - 0.207%
-     - 0.231%
-     - 0.269%
+     - 0.00766%
+     - 0.0118%
+     - 0.0387%
      - 0.173 to 0.205% (typ, fast)
      - at most 0.5%
    * - integral nonlinearity over 0 to 100 nA, long setting, end-point fit, in percent of 100 nA
      - 0.0021%
-     - 0.0034%
      - 0.0035%
+     - 0.0036%
      - 0.0011 to 0.0035% (typ, fast)
      - at most 0.5%
    * - noise per conversion at 100 nA, long setting, quantization excluded, estimate
-     - 0.203 nA rms
-     - 0.214 nA rms
-     - 0.234 nA rms
+     - 0.110 nA rms
+     - 0.121 nA rms
+     - 0.137 nA rms
      - 0.218 to 0.240 nA rms (typ, fast)
-     - stretch, at most 0.2 nA rms (not met)
+     - stretch, at most 0.2 nA rms (met)
 
 
 .. figure:: figures/inl.png
@@ -563,21 +611,21 @@ Rows of the design's own, extracted core:
      - 0.018 to 0.028%
      - at most 0.1%
    * - comparator term of the gain error at 10 nA, magnitude
-     - 0.0008%
-     - 0.0038%
-     - 0.0038%
+     - 0.0011%
+     - 0.0040%
+     - 0.0040%
      - 0.0024 to 0.0051% (typ, fast)
      - at most 0.05%
    * - comparator term at 100 nA
-     - 0.00022%
-     - 0.00030%
-     - 0.00035%
+     - 0.00028%
+     - 0.00039%
+     - 0.00044%
      - 0.00039 to 0.00060% (typ, fast)
      - at most 0.05%
    * - comparator term at 750 nA
-     - 0.000019%
-     - 0.000038%
-     - 0.000038%
+     - 0.000027%
+     - 0.000027%
+     - 0.000033%
      - 0.000050 to 0.000072% (typ, fast)
      - at most 0.05%
    * - dummy-node follower phase margin, zero input
@@ -610,10 +658,11 @@ Rows of the design's own, extracted core:
      - 0.044 nS
      - not run
      - at most 0.2 nS
-   * - zero-input residue, 10 mismatch seeds a corner
-     - 18.3 nA
-     - 18.3 to 26.3 nA
-     - 26.6 nA
+   * - zero-input residue, 10 mismatch seeds a corner, over the 28 runs that
+       gave a value (none from samples 4 and 10 at slow)
+     - 18.0 nA
+     - 18.0 to 25.3 nA
+     - 25.5 nA
      - 21.2 to 21.3 nA (nominal seed, typ and fast)
      - at least 0 nA
    * - OVR at 1.2 uA, short setting
@@ -635,38 +684,39 @@ Rows of the design's own, extracted core:
      - not run
      - −66 to −34 nA
    * - electrode current less Is at the signal conversion's start, after 8 ms with CLK held
-     - 1.99 nA
-     - 2.08 nA
-     - 2.10 nA
+     - −0.205 nA
+     - −0.014 nA
+     - +0.118 nA
      - 1.00 to 1.03 nA (typ, fast)
      - −5 to +5 nA
    * - long count at 100 nA, mean plus three sigma over 30 seeds, typical corner
      - 
-     - 277.2
+     - 272.2
      - 
      - 275.9
      - at most 299
    * - front end and mirror current noise per long conversion at 100 nA, estimate
-     - 0.203 nA rms
-     - 0.214 nA rms
-     - 0.234 nA rms
+     - 0.110 nA rms
+     - 0.121 nA rms
+     - 0.137 nA rms
      - 0.206 to 0.239 nA rms
      - at most 0.3 nA rms
    * - OTA's input noise density at 1 kHz, WE less XF in closed loop, estimate
-     - 17.0 nV/√Hz
-     - 17.8 nV/√Hz
-     - 19.1 nV/√Hz
+     - 30.1 nV/√Hz
+     - 30.7 nV/√Hz
+     - 31.3 nV/√Hz
      - 17.0 to 19.1 nV/√Hz
      - at most 14 nV/√Hz (not met)
-   * - double-layer current 20 ms after the supply ramp, VDDD up and held at zero, magnitude
-     - 0.018 nA
-     - 0.028 nA
-     - 0.034 nA
+   * - double-layer current 20 ms after the supply ramp's end, magnitude, worst of
+       a 10 us ramp with VDDD up and held at zero and a 100 ms ramp
+     - 0.031 nA
+     - 0.040 nA
+     - 0.041 nA
      - 0.028 to 0.033 nA
      - at most 0.05 nA
    * - analog power at 3.3 V, typical corner
      - 
-     - 42.9 uW
+     - 43.1 uW
      - 
      - 42.9 uW
      - at most 45 uW
@@ -728,13 +778,13 @@ The model's parameters at each corner, from the same run:
      - 21.98 nA
      - 22.00 nA
    * - copy gain at VRST
-     - 1.00004
+     - 1.00005
      - 1.00007
-     - 1.00001
+     - 1.00002
    * - copy gain's change with INT
-     - −0.0074%/V
-     - −0.0072%/V
-     - −0.0060%/V
+     - −0.0089%/V
+     - −0.0089%/V
+     - −0.0069%/V
    * - sink current at VTH
      - 0.99995 uA
      - 0.99994 uA
@@ -773,34 +823,48 @@ sink's share over the discharge and the comparator's input noise.
      - Fast
    * - short (128 clocks)
      - 32 us
-     - 1.03 nA rms
-     - 0.96 nA rms
-     - 1.14 nA rms
+     - 0.209 nA rms
+     - 0.201 nA rms
+     - 0.219 nA rms
    * - long (2048 clocks)
      - 512 us
-     - 0.214 nA rms
-     - 0.203 nA rms
-     - 0.234 nA rms
+     - 0.121 nA rms
+     - 0.110 nA rms
+     - 0.137 nA rms
 
 These are the model bench's figures at 100 nA at the three corners of the
 signoff run named under Electrical characteristics, on the extracted core. The
 sink adds 0.008 nA rms and the comparator 0.006 nA rms to a long conversion. One
-short conversion therefore scatters by about a seventh of a count and one long
-conversion by about half a count. The specification's stretch figure of
-0.2 nA rms in the long setting is not met at any corner.
+short conversion therefore scatters by about a fortieth of a count and one long
+conversion by about a quarter of a count. The specification's stretch figure of
+0.2 nA rms in the long setting is met at every corner.
 
-The frontend_noise bench prints each source's share at every corner. In the
-long setting the OTA's NMOS and PMOS input pairs carry 69 to 72% of the
-variance, the bias lines 8 to 12%, the electrode's 2 kohm about 6%, the OTA's
-output mirror about 6% and the reference electrode's 1 kohm about 3%. In the
-short setting the pairs carry about 70%, the 2 kohm 10% and the bias lines 10
-to 14%. The diodes, their Id sources and the pseudo-resistor are filtered
-below 0.025 Hz and together carry less than 1%. The OTA's input-referred density
-at 1 kHz is 17.8, 17.0 and 19.1 nV/√Hz at typical, slow and fast (WE less XF in
-closed loop), against the design's aim of 14 nV/√Hz. Before the diode reference
-was filtered, the same bench gave 1.54 to 1.70 nA rms in the long setting and
-8.15 to 9.18 nA rms in the short one, nearly all from D1, the diodes' Id sources
-and the bias lines.
+The frontend_noise bench of the same run prints the eight largest shares of the
+variance at every corner, with the front end's devices grouped by kind, gate
+and the nets at their ends. In the long setting the OTA's input devices lead.
+Those on XF, NMOS and PMOS, carry 7.4 to 8.1% each, and those on WS 5.3 to 6.8%
+each, 27 to 28% of the variance together. The 8 kohm series resistor
+(leo_series, the kit's rppd) carries 5.2 to 6.5%, and three devices of the PMOS
+mirror that turns the WS branch's copy up onto the compensation node carry 3.5
+to 4.6% each. In the short setting MI carries 8.3 to 9.5%, the follower's
+output device 7.3 to 7.9% and the series resistor 5.2 to 7.1%, followed by
+three of the input device groups and two devices of the same mirror at 4.1 to
+5.2% each. Each group that the bench does not print carries less than the
+smallest printed share (3.5 to 3.8% long, 4.1 to 4.3% short), and together they
+make up 53 to 56% of the variance. The electrode's 2 kohm is among them, and so
+are the diodes, their Id sources and the pseudo-resistor, whose noise the filter
+removes above 0.025 Hz. The OTA's input-referred density at 1 kHz is 30.7, 30.1
+and 31.3 nV/√Hz at typical, slow and fast (WE less XF in closed loop), against
+the design's aim of 14 nV/√Hz, and the row stands in the pending list. Before
+the diode reference was filtered, the same bench gave 1.54 to 1.70 nA rms in the
+long setting and 8.15 to 9.18 nA rms in the short one, nearly all from D1, the
+diodes' Id sources and the bias lines.
+
+XF must also hold when the sample arrives, because the bypass is open by then.
+The sample bench holds the WE pin open at 20 pF until after the bypass has
+opened and then joins the discharged electrode (2 kohm and 100 nF) to it. In
+the same run XF moved by 0.075 mV at typical, 0.116 mV at slow and 0.063 mV at
+fast over the following 10 ms, against a limit of 1 mV.
 
 Power
 -----
@@ -814,14 +878,14 @@ Power
      - Source
    * - analog blocks on VDDA and their level shifters on VDDD, at 3.3 V, less the
        sensor current, its copy and the discharge current
-     - 42.9 uW
+     - 43.1 uW
      - power bench, typical corner, extracted core
    * - sequencer at 4 MHz on VDDD (1.2 V)
      - 11.8 uW
      - flow bench, final netlist with its parasitics, typical Liberty (1.2 V, 25 C),
        switching activity of back-to-back long conversions on the RTL
    * - total
-     - 54.7 uW
+     - 54.9 uW
      -
 
 The channel as a whole stays within the 65 uW that the specification states for

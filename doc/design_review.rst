@@ -428,7 +428,9 @@ part in it, who worked each case on the landed netlists at typ.
        longest bench (range) starts first; the time is recorded bench by bench
        before and after (Recorded runs, Simulation time)
      - CI's wall and CPU time recorded in Recorded runs, with the table of
-       tools/run_times.py
+       tools/run_times.py. Open: with the loop for every electrode and the
+       detector, CI took 52 to 60 minutes and 241 to 284 minutes of CPU time on
+       8 cores (Recorded runs, CI time of the start-up for every supply ramp).
    * - 32
      - The model's agreement grew from 0.108% to 0.27% (0.44% on the zero
        conversion) with the quiet front end, so a term was missing from the
@@ -490,10 +492,10 @@ good to about a factor of two.
      - serious
      - The detector releases at 2.30, 2.60 and 2.84 V at fast, typ and slow,
        above the 2.07 V at which the bias reference has settled at its slowest
-       corner, and rearms about 150 mV lower. The cell carries estimates of
-       its released state for the operating point, because with mismatch at
-       slow the solver's gmin steps could still pass through a hold, and its
-       own bench finds it released at 3.0, 3.3 and 3.6 V.
+       corner, and rearms about 150 mV lower. No bench forces its state, and
+       its own bench finds it released at 3.0, 3.3 and 3.6 V without
+       estimates. With mismatch at slow, two of ten samples of the channel
+       still lose every stepping method (Design failures), which stays open.
      - the poweron bench, rows ``poweron_rise``, ``poweron_fall`` and
        ``poweron_released`` at every corner and in the crossings run, and the
        fault ``poweron_well``

@@ -378,9 +378,19 @@ Detector's hold took the operating point through a closed bypass
    CI's run of commit 9dc4fd8, two of the ten mismatch samples of low_current at
    slow (4 and 10) still failed every stepping method, and the pseudo-transient
    fallback left the bypass closed, so error_1na and zero_residue had no value
-   there. A shunt sweep of sample 4 found por at 1.86 V at 1e-6 S. The detector's
-   cell now carries estimates of its released state, with which both samples
-   converge.
+   there. A shunt sweep of sample 4 found por at 1.86 V at 1e-6 S. Estimates of
+   the released state in the detector's cell were tried twice. A set made for
+   3.3 V put pg where the reference is nearly off at 3.0 V, and the low_current
+   runs of CI's run of commit d809b18 (stopped before its end) lost the same two
+   samples. A set on the ground-referred nodes alone (por, a, rf, ng, t1, st)
+   mended both zero conversions, but in CI's run of commit 3ac2c50 sample 4
+   still lost its 1 nA conversion, the start-up run at fast stopped at 12.5 ns
+   with the time step too small, and the detector's planted-fault run stopped
+   the same way as the detector released. Estimates in other places (the
+   delay's nodes, XF and XR, pg relative to the supply) each mended some samples
+   of a ten-sample sweep and lost others. The estimates were taken back out, so
+   the cell is that of commit 9dc4fd8, and the two slow samples stay a listed
+   miss: the gmin path of the whole channel with mismatch is not yet robust.
 
 Slope hold's tail doubled the delay
    The first slope hold subtracted four times the ramp current of a 1.8 pF

@@ -183,6 +183,115 @@ start-up's 2 us step).
      - 5 (1 runs)
      - 6 (1 runs)
 
+CI time of the start-up for every supply ramp
+---------------------------------------------
+
+``.ci/run`` on a clean clone with CI=true and an empty HOME, on 8 cores, took
+60 min 27 s of wall time and 283 min 50 s of user CPU time for commit 9dc4fd8,
+with nothing else running, and 52 min 11 s and 240 min 53 s for commit 3ac2c50,
+beside which ten to twenty single operating-point runs of the low_current deck
+ran for about 15 minutes. Both are far over the 30 minutes that the
+specification aims at and over the 3 hours of CPU time that CI allows, so case
+31 stays open, and on a machine with 2 cores CI would not end within its 120 minutes. The
+benches cost much more than at commit a6181c6 (142 min of CPU), mostly in the
+whole-channel transients (low_current, gain_mismatch, range, the model and its
+planted fault), whose step now costs more with the slow OTA's copies, clamps and
+series resistor; the detector's own bench costs seconds, and the start-up
+bench's 100 ms ramp and 1 us held-logic run about 4 minutes of CPU. A run of
+the function bench at typ with a 10 us step limit during the hold took 96 s and
+read the same result, with the WE current at the signal's start 0.016 nA
+against 0.014 nA; it was not adopted in this run. CPU seconds of each bench
+from its run folders (``python3 tools/run_times.py build/signoff/leoslope``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Bench
+     - CPU s, commit 9dc4fd8
+     - CPU s, commit 3ac2c50
+   * - low_current
+     - 4687 (30 runs)
+     - 3890 (30 runs)
+   * - gain_mismatch
+     - 3864 (30 runs)
+     - 3299 (30 runs)
+   * - fault reset_bulk
+     - 1912 (3 runs)
+     - 1789 (3 runs)
+   * - range
+     - 1692 (3 runs)
+     - 1390 (3 runs)
+   * - model
+     - 1229 (3 runs)
+     - 1028 (3 runs)
+   * - conversion
+     - 979 (3 runs)
+     - 884 (3 runs)
+   * - loop_ac
+     - 606 (3 runs)
+     - 522 (3 runs)
+   * - function_long
+     - 629 (1 runs)
+     - 522 (1 runs)
+   * - startup
+     - 664 (3 runs)
+     - 501 (3 runs)
+   * - function
+     - 492 (3 runs)
+     - 430 (3 runs)
+   * - fault bypass_on
+     - 128 (3 runs)
+     - 138 (3 runs)
+   * - fault d2_width
+     - 105 (3 runs)
+     - 110 (3 runs)
+   * - steering
+     - 96 (3 runs)
+     - 87 (3 runs)
+   * - frontend_noise
+     - 95 (3 runs)
+     - 83 (3 runs)
+   * - sample
+     - 88 (3 runs)
+     - 78 (3 runs)
+   * - flow
+     - 86 (1 runs)
+     - 73 (1 runs)
+   * - frontend_dc
+     - 73 (3 runs)
+     - 62 (3 runs)
+   * - comparator_delay
+     - 74 (3 runs)
+     - 62 (3 runs)
+   * - power
+     - 66 (1 runs)
+     - 55 (1 runs)
+   * - integrator_leak
+     - 38 (3 runs)
+     - 30 (3 runs)
+   * - fault poweron_well
+     - 1 (1 runs)
+     - 19 (3 runs)
+   * - follower_ac
+     - 18 (3 runs)
+     - 15 (3 runs)
+   * - poweron
+     - not run
+     - 14 (3 runs)
+   * - levelup
+     - 17 (3 runs)
+     - 13 (3 runs)
+   * - sink_settle
+     - 8 (3 runs)
+     - 6 (3 runs)
+   * - fault zero_long_pin
+     - 5 (1 runs)
+     - 5 (1 runs)
+   * - logic
+     - 5 (1 runs)
+     - 5 (1 runs)
+
 Schematic of the drawn core
 ---------------------------
 
@@ -489,8 +598,13 @@ leo_poweron as a schematic. The steps are given in the order they were tried.
      - frontend_dc and loop_ac at slow, conversion at typical and sample at
        every corner passed with no operating-point step failing; in CI two of
        the ten mismatch samples of low_current at slow still failed
-   * - released estimates back in the detector's cell
-     - those two samples' operating points converged with the bypass open
+   * - released estimates back in the detector's cell, made for 3.3 V
+     - the low_current runs of CI's run of commit d809b18, which was stopped
+       before its end, lost the same two samples
+   * - estimates only on por, a, rf, ng, t1 and st
+     - CI's run of commit 3ac2c50: sample 4 at slow lost its 1 nA conversion,
+       the start-up run at fast and the detector's planted-fault run stopped
+       with the time step too small; the estimates were taken out again
    * - no slope hold, delay 0.8 pF charged by a 0.3/4 um copy
      - 10 us ramps: bypass open at 5.0, 5.9 and 6.9 ms at slow, typical and
        fast, 0.164 nA at 20 ms at slow

@@ -59,16 +59,25 @@ upper threshold and stopped rising before the first zero.
 
 ## Results
 
-All figures are from one `.ci/run` in a clean clone of commit 8f1f261, at the
+All figures are from one `.ci/run` in a clean clone of commit 9dc4fd8, at the
 typical, slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C) corners, with fixed
 mismatch seeds where a row has samples. The worst value is given with where it
 occurred. The three drawn blocks' configurations ended `SIGNOFF PASS`, and the
-channel's ended `SIGNOFF OPEN`, because its only failed row, the OTA's input
-noise density, stands in the pending list; it is not signed off. The run took
-28 min 17 s of wall time and 146 min 46 s of user CPU time on 8 cores.
+channel's ended `SIGNOFF FAIL`, so it is not signed off. Two of the 30
+low_current runs at slow (mismatch samples 4 and 10) gave no value, so the 1 nA
+row and the zero-input residue lack those samples. signoff rejected the deck of
+the detector's bench, which did not yet take the corner's supply, so the three
+detector rows and the planted fault poweron_well were not judged. The OTA's
+input noise density failed and stands in the pending list. The run took
+60 min 27 s of wall time and 283 min 50 s of user CPU time on 8 cores. Since
+then the detector's bench holds the corner's supply, and single runs of it gave
+the thresholds in doc/datasheet.rst at every corner and caught its planted
+fault at typ; a full CI run of the present commit was not made (doc/records.rst,
+Start-up for every supply ramp).
 doc/datasheet.rst gives each row's least, typical and greatest value and, for
-the rows that the drawn core can move, the same row on the drawn blocks'
-schematics.
+the rows that the drawn core could move then, the same row on the drawn blocks'
+schematics from `make schematic` of commit 8f1f261, which was not rerun for the
+present front end.
 
 The drawn core (leo_frontend, leo_mirror and leo_sink) is simulated as extracted
 from its layout in every row below, and the other blocks (leo_bias, leo_filter,
@@ -81,22 +90,22 @@ Rows of the specification, from `signoff run signoff/leoslope.toml`:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| electrode bias, WE less RE, further of 1 nA and 750 nA | 150 to 250 mV | 190.3 mV (190.3 to 208.4) | slow |
-| bias change, 1 nA to 750 nA | at most 10 mV | 0.38 mV | typ |
-| loop phase margin at 1 nA | at least 45 deg | 87.3 deg | slow |
-| loop phase margin at 750 nA | at least 45 deg | 73.6 deg | slow |
-| start-up, bias within 1 mV, VDDD up and held at zero | at most 20 ms | 7.5 ms | slow |
+| electrode bias, WE less RE, further of 1 nA and 750 nA | 150 to 250 mV | 183.8 mV (183.8 to 208.7) | slow |
+| bias change, 1 nA to 750 nA | at most 10 mV | 6.8 mV | slow |
+| loop phase margin at 1 nA | at least 45 deg | 77.1 deg | fast |
+| loop phase margin at 750 nA | at least 45 deg | 85.0 deg | fast |
+| start-up, bias within 1 mV, VDDD up and held at zero | at most 20 ms | 9.2 ms | slow |
 | gain error at 10 nA | at most 1% | 0.022% | slow |
-| gain error at 100 nA | at most 1% | 0.0095% | slow |
-| gain error at 750 nA | at most 1% | 0.014% | typ |
-| gain sigma at 10 nA, 30 seeds | at most 1.5% | 0.55% | typ |
-| error at 1 nA, 10 seeds a corner | ±0.5 nA | +0.0126 nA (−0.0107 to +0.0126) | slow |
-| power at 3.3 V, VDDA and VDDD | at most 65 uW | 42.9 uW | typ |
+| gain error at 100 nA | at most 1% | 0.0072% | slow |
+| gain error at 750 nA | at most 1% | 0.013% | slow |
+| gain sigma at 10 nA, 30 seeds | at most 1.5% | 0.47% | typ |
+| error at 1 nA, 10 seeds a corner | ±0.5 nA | −0.0088 nA (−0.0088 to +0.0088), 28 of 30 runs | slow |
+| power at 3.3 V, VDDA and VDDD | at most 65 uW | 43.1 uW | typ |
 | function, 750 nA short setting | 734 to 766 nA | 750.0 nA (96 counts) | every corner |
 | function, 100 nA long setting | 98 to 102 nA | 99.6 nA (204 counts) | typ |
-| model against transistors, discharge-to-integrate ratio at 100 nA | at most 0.5% | 0.27% | fast (model) |
-| integral nonlinearity, 0 to 100 nA, long setting | at most 0.5% | 0.0035% | slow (model) |
-| noise per conversion at 100 nA, long setting (stretch) | at most 0.2 nA rms | 0.234 nA rms (0.203 to 0.234), not met | fast (model, estimate) |
+| model against transistors, discharge-to-integrate ratio at 100 nA | at most 0.5% | 0.039% | fast (model) |
+| integral nonlinearity, 0 to 100 nA, long setting | at most 0.5% | 0.0036% | slow (model) |
+| noise per conversion at 100 nA, long setting (stretch) | at most 0.2 nA rms | 0.137 nA rms (0.110 to 0.137), met | fast (model, estimate) |
 | failed checks of the sequencer's testbench | 0 | 0 of 1064 | RTL in Icarus |
 | outputs unknown from reset on | 0 | 0 | RTL in Icarus |
 | detailed-route violations | 0 | 0 | stock OpenROAD flow |
@@ -104,10 +113,10 @@ Rows of the specification, from `signoff run signoff/leoslope.toml`:
 | setup and hold slack, fast Liberty, 5% derate | at least 0 | 199.0 ns and 0.095 ns | stock flow |
 
 The same rows of the extracted front end alone, from `signoff run
-signoff/leo_frontend.toml` (DRC clean, LVS matched): electrode bias 190.4 to
-208.4 mV and bias change at most 0.56 mV over the three corners. The other two
+signoff/leo_frontend.toml` (DRC clean, LVS matched): electrode bias 184.2 to
+209.0 mV and bias change at most 6.5 mV over the three corners. The other two
 drawn blocks each carry one row of their own: the mirror's incremental copy
-error at 10, 100 and 750 nA with INT from 0.75 to 2.3 V is at most 0.053%, and
+error at 10, 100 and 750 nA with INT from 0.75 to 2.3 V is at most 0.052%, and
 the sink's current against IREF over the same range is within 0.050% (limit
 0.25% each).
 
@@ -120,29 +129,36 @@ Rows of the project's own, from the same run of signoff/leoslope.toml:
 | sink's switches both off, into INT | 0 to 10 ns | 5.07 ns (3.93 to 5.07) | slow |
 | sink's switches both off, out of INT | 0 to 10 ns | 5.35 ns (4.72 to 5.35) | slow |
 | sink current from 0.5 us after the switch, against its settled value | at most 0.1% | 0.024% | slow |
-| comparator term of the gain error at 10 nA | at most 0.05% | 0.0038% | typ |
-| comparator term at 100 nA | at most 0.05% | 0.00035% | fast |
-| comparator term at 750 nA | at most 0.05% | 0.000038% | typ |
+| comparator term of the gain error at 10 nA | at most 0.05% | 0.0040% | typ |
+| comparator term at 100 nA | at most 0.05% | 0.00044% | fast |
+| comparator term at 750 nA | at most 0.05% | 0.000033% | fast |
 | follower phase margin, zero input, sink on DUM | at least 45 deg | 74.5 deg | fast |
 | follower phase margin, full copy on DUM, sink on INT | at least 45 deg | 76.1 deg | fast |
 | comparator edges over five crossings | exactly 5 | 5 | every corner |
 | level shifter skew | at most 2 ns | 1.11 ns | slow |
 | conductance on INT while integrating, 0.8 to 2.3 V | at most 0.2 nS | 0.044 nS | fast |
-| zero-input residue, 10 seeds a corner | at least 0 nA | 18.3 nA (18.3 to 26.6) | typ |
+| zero-input residue, 10 seeds a corner | at least 0 nA | 18.0 nA (18.0 to 25.5), 28 of 30 runs | typ |
 | OVR at 1.2 uA, short | set | set | every corner |
 | UDR at −150 nA, short | set | set | every corner |
 | RESULT at −50 nA, short | −66 to −34 nA | −46.9 nA (−6 counts) | every corner |
-| WE current error at the signal conversion's start | ±5 nA | +2.10 nA (1.99 to 2.10) | fast |
-| long count at 100 nA, mean + 3 sigma of 30 seeds | at most 299 | 277.2 | typ |
-| front end's noise per long conversion at 100 nA | at most 0.3 nA rms | 0.234 nA rms (0.203 to 0.234) | fast (estimate) |
-| OTA's input noise density at 1 kHz | at most 14 nV/√Hz | 19.1 nV/√Hz (17.0 to 19.1), not met, pending | fast (estimate) |
-| double-layer current 20 ms after the supply ramp, VDDD up and held at zero | at most 0.05 nA | 0.034 nA (0.018 to 0.034) | fast |
-| analog power at 3.3 V | at most 45 uW | 42.9 uW | typ |
+| WE current error at the signal conversion's start | ±5 nA | −0.21 nA (−0.21 to +0.12) | slow |
+| long count at 100 nA, mean + 3 sigma of 30 seeds | at most 299 | 272.2 | typ |
+| front end's noise per long conversion at 100 nA | at most 0.3 nA rms | 0.137 nA rms (0.110 to 0.137) | fast (estimate) |
+| OTA's input noise density at 1 kHz | at most 14 nV/√Hz | 31.3 nV/√Hz (30.1 to 31.3), not met, pending | fast (estimate) |
+| double-layer current 20 ms after the supply ramp's end, worst of a 10 us ramp with VDDD up and held at zero and a 100 ms ramp | at most 0.05 nA | 0.041 nA (0.031 to 0.041) | fast |
+| detector's release on a 15 V/s ramp | 2.2 to 2.9 V | not judged, deck rejected | not run |
+| detector's rearm on a 15 V/s ramp down | at least 2.1 V | not judged, deck rejected | not run |
+| operating points at 3.0, 3.3 and 3.6 V that find the detector released | exactly 3 | not judged, deck rejected | not run |
+| analog power at 3.3 V | at most 45 uW | 43.1 uW | typ |
+| loop phase margin with the WE pin open at 20 pF | at least 45 deg | 63.0 deg (63.0 to 63.6) | slow |
+| loop phase margin at 1 nA, electrode's series resistance 20 kohm | at least 45 deg | 87.0 deg | fast |
+| loop phase margin at 750 nA, series resistance 20 kohm | at least 45 deg | 84.7 deg | slow |
+| XF's shift over 10 ms after the sample joins the open pin | at most 1 mV | 0.116 mV (0.063 to 0.116) | slow |
 | sequencer's power at 4 MHz | at most 15 uW | 11.8 uW | typical Liberty |
 
 The conversion bench splits each gain error into the crossing of VTH by INT and
 the change of the comparator's delay from the zero conversion. The crossing term
-carries nearly all of it (0.013%, 0.005% and 0.014% at 10, 100 and 750 nA at
+carries nearly all of it (0.014%, 0.0014% and 0.013% at 10, 100 and 750 nA at
 typ). It was a flat +0.12% from 3 to 30 nA before the diode reference left the
 loop, because DUM's step at the window's start moved pbias, which set the
 diodes' Id sources and so WE (Design review, case 28).
@@ -156,31 +172,38 @@ The same bench runs one transistor conversion at zero and one at 100 nA in the
 short setting for the agreement row.
 
 The noise per conversion at 100 nA is an estimate from .noise, because transient
-benches are noiseless and ngspice has no periodic noise analysis: 0.203 to
-0.234 nA rms in the long setting and 0.96 to 1.14 nA rms in the short one over
+benches are noiseless and ngspice has no periodic noise analysis: 0.110 to
+0.137 nA rms in the long setting and 0.201 to 0.219 nA rms in the short one over
 the three corners, on the extracted core, against 1.54 to 1.70 and 8.15 to
-9.18 nA rms before the diode reference was filtered. The OTA's two input pairs
-carry about 70% of it in both settings, the bias lines about 10%, and the
-electrode's own 2 kohm 6% (long) to 10% (short); the diodes and their sources
-are filtered out (Recorded runs, Quiet electrode bias). A single long conversion therefore
-scatters by about half a count and a short one by about a seventh of a count.
-The specification's stretch row (0.2 nA rms, long setting) is not met at any
-corner, and the OTA's density row (14 nV/√Hz at 1 kHz) stands in the pending
-list after three recorded sizings.
+9.18 nA rms before the diode reference was filtered (Recorded runs, Quiet
+electrode bias). In the long setting the OTA's input devices carry 27 to 28% of
+the variance and the 8 kohm series resistor 5.2 to 6.5%. In the short setting MI
+carries 8.3 to 9.5%, the follower's output device 7.3 to 7.9% and the series
+resistor 5.2 to 7.1%. The diodes and their sources are filtered out. A single
+long conversion therefore scatters by about a quarter of a count and a short one
+by about a fortieth of a count. The specification's stretch row (0.2 nA rms,
+long setting) is met at every corner. The OTA's density row (14 nV/√Hz at
+1 kHz) is not, at 30.1 to 31.3 nV/√Hz, and stands in the pending list after four
+recorded designs.
 
-The planted faults are each caught in the same run: d2_width (D2 at a tenth of
-its width, redrawn) moves the electrode bias to 103.1 to 109.3 mV, bypass_on
-(the filter's bypass switch with its gate on its on level, redrawn) raises the
-front end's long-window noise to 2.27 to 2.55 nA, diode_gate_via (a gate via
-missing on the diode-connected devices) fails LVS, reset_bulk (the reset
-switch's pmos with its bulk on VRST) moves the model's nonlinearity to 20.7 to
-34.1%, and zero_long_pin (the zero stored by the LONG pin in place of the
-latched setting) fails 56 checks of the sequencer's testbench.
+Five of the six planted faults are caught in the same run. d2_width (D2 at a
+tenth of its width, redrawn) moves the electrode bias to 96.8 to 104.2 mV,
+bypass_on (the filter's bypass switch with its gate on its on level, redrawn)
+raises the front end's long-window noise to 0.753 to 0.920 nA, diode_gate_via (a
+gate via missing on the diode-connected devices) fails LVS, reset_bulk (the
+reset switch's pmos with its bulk on VRST) moves the model's nonlinearity to
+20.6 to 34.1%, and zero_long_pin (the zero stored by the LONG pin in place of
+the latched setting) fails 56 checks of the sequencer's testbench. poweron_well
+(the detector's divider with its middle diode's well on VDDA) was not judged,
+because its row, the detector's release, could not run without the fault
+either.
 
 `make crossings` holds each block's shortest bench to its rows at nine crossings
 of process, supply, temperature and passives, with VDDD at both ends, on the
-extracted core. On this front end every row is met there, with the electrode
-bias from 182.4 to 216.3 mV (Recorded runs, Crossings).
+extracted core. It was last run on the quiet front end, before the series
+resistor and the OTA's 1:42 copies, and every row was met there, with the
+electrode bias from 182.4 to 216.3 mV (Recorded runs, Crossings). No run of it
+on the present front end is recorded.
 
 Every part of the specification is built. `signoff/pending` holds the
 project's own note on signoff's row label and the OTA's density row.
