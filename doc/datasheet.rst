@@ -393,9 +393,11 @@ Input stage, extracted core:
 
 .. figure:: figures/startup.png
 
-   Figure 4. Electrode bias over the supply ramp with the electrode discharged,
-   typical and slow corners, extracted core (``make figures``, the startup
-   bench).
+   Figure 4. Electrode bias over a 10 us supply ramp with the electrode
+   discharged and VDDD up, typical and slow corners, extracted front end, from
+   the startup bench's run folders of CI's run of commit 9dc4fd8 (plotted by
+   tools/figures.py, as ``make figures`` does). The small step near 12 and
+   11 ms is the bypass opening.
 
 Power-on detector (leo_poweron, a schematic). The bypass and double-layer rows
 come from the start-up bench of the same CI run of commit 9dc4fd8, on the
