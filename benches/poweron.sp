@@ -1,4 +1,4 @@
-power-on detector thresholds on a slow supply ramp, and its current at 3.3 V
+power-on detector thresholds on a slow supply ramp, and its current at the corner's supply
 
 * 15 V/s through both thresholds, with a hold at the corner's supply between the ramps
 vdda vdda 0 pwl(0 0 10m 1.8 130m 3.6 140m 3.6 150m {vdd} 170m {vdd} 290m 1.5)

@@ -52,9 +52,15 @@ let settle_worst = 0
 let error_worst = 0
 let open_latest = 0
 foreach run 1 2 3
+  if $run = 1
+    let ramp_end = 10u
+    tran 2u 25.01m 0 2u uic
+  end
   if $run = 2
     alterparam logic=0
     reset
+    let ramp_end = 10u
+    tran 1u 25.01m 0 1u uic
   end
   if $run = 3
     alterparam logic=1
@@ -62,14 +68,6 @@ foreach run 1 2 3
     reset
     let ramp_end = 100m
     tran 10u 125m 0 10u uic
-  end
-  if $run = 2
-    let ramp_end = 10u
-    tran 1u 25.01m 0 1u uic
-  end
-  if $run = 1
-    let ramp_end = 10u
-    tran 2u 25.01m 0 2u uic
   end
 
   let bias = v(we) - v(re)

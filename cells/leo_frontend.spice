@@ -72,7 +72,7 @@ xbd xf bypb xf xr sg13_hv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.2
 * a fast supply ramp, once the slow loop has charged the double layer at MI's
 * ceiling of about 2.5 uA, and 10 to 13 ms after the end of a 100 ms ramp
 * Every node of the delay sits on the open side when the operating point's gmin
-* steps start, so the solver never passes through a closed bypass.
+* steps start, so the delay itself never takes the solver through a closed bypass.
 xcd vss dly vss vss sg13_hv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xq qd rn vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xqd qd qd vdda vdda sg13_hv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
