@@ -6,7 +6,7 @@ CONFIG := signoff/leoslope.toml
 # the drawn blocks first, then the whole channel on their extracted netlists
 CONFIGS := signoff/leo_frontend.toml signoff/leo_mirror.toml signoff/leo_sink.toml $(CONFIG)
 
-.PHONY: all setup gmid test pytest signoff pending conversion tolerance overrange-long ceiling clean
+.PHONY: all setup gmid test pytest signoff pending conversion tolerance overrange-long ceiling nodesets clean
 
 all: setup cosim gmid layout
 
@@ -62,6 +62,13 @@ overrange-long: $(SIMULATION_INPUTS)
 
 clean:
 	rm -rf build
+
+# the whole-channel benches' nodesets, from the conversion bench's zero-input
+# operating points at the three corners; rewrites benches/channel_nodes.csv and the decks
+nodesets: $(SIMULATION_INPUTS)
+	$(SIGNOFF) sim $(CONFIG) conversion --corner slow,typ,fast --out build/runs/nodesets
+	$(PYTHON) tools/nodesets.py build/runs/nodesets
+	$(PYTHON) tools/decks.py
 
 # long-setting conversion at 400 nA at the slow corner, INT at the mirror's ceiling
 ceiling: $(SIMULATION_INPUTS)

@@ -416,3 +416,23 @@ Held-logic start-up at fast at a 2 us step
    fast corner one of them stopped the run at 0.46 ms with the time step too
    small, at 10 us and again at 2 us once the detector was in the channel. That
    run takes a 1 us step limit.
+
+Channel's operating point depended on the solver's path
+   Over the 120 operating points of low_current and gain_mismatch (both
+   currents of every sample, from CI's run folders of commit 9dc4fd8, each in a
+   20 ns transient), the iteration limits of signoff/leoslope.toml (itl1=1000,
+   itl2=500) lost three, those of slow samples 4 and 10, and limits of 200 and
+   100 lost twenty. Each time every stepping method failed, and the
+   pseudo-transient fallback left INT near 0 V and WE near 0.8 V with the bypass
+   closed. The detector's reference and comparator, the delay's latch and the
+   slope hold run on nanoamperes, and the solver's gmin and source steps pass
+   through their latches. The whole-channel benches now hold those latches in
+   the state of a channel powered for long while the operating point is found
+   (.ic on por, the detector's b and rdy, the delay, the bypass and the slope
+   hold, let go at the start), and start every other net at its operating point
+   at the corners' supplies (nodesets written by tools/nodesets.py). In the same
+   120 runs every operating point then reached the biased solution, 48 of the 60
+   decks without any gmin step, and an operating point took about 1.6 s of CPU
+   against 10 s. A set of estimates on the latches' rail nodes alone, or on
+   every net but the front end's, needed gmin steps in every deck and lost two
+   and three operating points.

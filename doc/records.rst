@@ -292,6 +292,87 @@ from its run folders (``python3 tools/run_times.py build/signoff/leoslope``):
      - 5 (1 runs)
      - 5 (1 runs)
 
+CI time: step limits, side-by-side model runs and two attempts
+---------------------------------------------------------------
+
+Where the time goes. A 1 nA conversion of low_current at typical (CI's run
+folder of commit 9dc4fd8, sample 8, rerun with ``ngspice -b`` beside three
+variants of itself) took
+9787 accepted time points and 52 s of analysis, 43 s of it in the transient
+and the rest in the operating point. 5477 of the 9787 points lie within 15 ns
+after one of the clock's edges: each of CLK's 1 ns edges is a pair of
+breakpoints, after which ngspice cuts the step to a tenth of the interval and
+regrows it by at most a factor of two a step. About 1.2 ms of each Newton
+iteration goes into loading the channel's 280 PSP transistors.
+
+Changes in this run, each measured alone at typical before CI:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Change
+     - Measured
+     - Result
+   * - low_current and gain_mismatch step at most 50 ns instead of 10 ns, and
+       every edge-timed run ends 6 us instead of 8 us after the discharge's
+       ideal end (``tools/decks.py``); the conversion bench keeps 10 ns for
+       its 0.05% comparator terms
+     - ``signoff sim signoff/leoslope.toml low_current --corner typ``: 973 CPU s
+       for the ten samples against 1294 s in CI's run of commit 9dc4fd8
+     - error_1na from −0.0082 to +0.0087 nA, residue from 17.96 to 25.26 nA;
+       sample 1 read −0.00095 nA against −0.00080 nA, its residue unchanged
+   * - the model bench runs its eight decks side by side, at most four at once
+       and each in its own folder, and its channel conversions step at most
+       50 ns
+     - ``signoff sim signoff/leoslope.toml model --corner typ``: 1 min 28 s of
+       wall time against about 5 minutes in CI's run of commit 9dc4fd8
+     - agreement 0.0121% against 0.0118%; INL, noise, capacitance and
+       pedestal unchanged to the printed digits
+   * - the whole-channel benches hold the detector's and the delay's latches
+       in the powered state while the operating point is found, and start every
+       other net at its operating point at the corners' supplies (Design
+       failures, Channel's operating point depended on the solver's path)
+     - 120 operating points of low_current and gain_mismatch: about 1.6 CPU s
+       each against 10 s, all on the biased solution;
+       ``signoff sim signoff/leoslope.toml low_current --corner slow``: 810 CPU s
+     - every slow sample gives a value, samples 4 and 10 included: error_1na
+       from −0.0084 to +0.0081 nA, residue from 17.99 to 25.50 nA; the other
+       eight samples within 0.0008 nA and 0.02 nA of CI's run of commit 9dc4fd8
+   * - function, function_long and range step at most 10 us instead of 1 us
+       while CLK is held between the zero and the signal conversion
+     - ``signoff sim signoff/leoslope.toml range --corner typ``: 351 CPU s for
+       its three conversions against 476 s in CI's run of commit 9dc4fd8
+     - OVR and UDR set, the −50 nA conversion read −46.875 nA, as before
+
+Two attempts that were not adopted:
+
+- A digital clock. CLK came from an XSPICE ``d_source`` straight into the
+  sequencer's ``d_cosim``, with no analog clock node and so no clock
+  breakpoints. With the project's tolerances (reltol=3e-5) every run stopped
+  with "timestep too small" at the sequencer's first output edge (RST at
+  125.1 ns); with the co-simulation's output delay raised from 100 ps to 10 ns
+  it stopped at the start of integration (4.635 us), and at the same place with
+  a 5 ns step limit or a 1 ns output ramp. A copy with reltol=1e-3 passed that
+  edge, and a deck of the sequencer with RC loads in place of the channel ran
+  through, so the events are sound and the channel's switching after a long
+  step is what fails at these tolerances. With a zero-valued source whose
+  breakpoints fall 1 ns before each rising clock edge, the zero conversion
+  ran through with 6096 points against 9789 and the same discharge time within
+  0.01 ns, but the 1 nA conversion stopped at the reset edge at 41.375 us.
+  Runs with an analog clock keep the step near 0.1 ns whenever the sequencer's
+  outputs switch, which these runs did not.
+- Smaller iteration limits for the operating point. With itl1=200 and
+  itl2=100 instead of 1000 and 500, one operating point at typical took 3.3 s
+  against 10.3 s. Over the 120 operating points of low_current and
+  gain_mismatch (both currents of every sample in CI's run folders of commit
+  9dc4fd8, a 20 ns transient each), 20 ended on a second solution of the
+  channel, with INT near 0 V instead of its 0.75 V start and WE near 0.8 V (the
+  bias loop off), against 3 with the present limits (slow samples 4 and 10,
+  the pending rows error_1na and zero_residue). The channel's operating point
+  is not unique, and which solution the solver finds depends on its path.
+
+
 Schematic of the drawn core
 ---------------------------
 

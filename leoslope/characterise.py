@@ -4,6 +4,7 @@ Run by signoff as the model bench: it writes its decks into $SIGNOFF_DIR around
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs each in ngspice, fits the model and
 prints its figures. Any failed simulation or unread output exits non-zero.
 """
+import concurrent.futures
 import dataclasses
 import importlib.util
 import math
@@ -27,6 +28,9 @@ COPY_LEVELS = (0.7, 2.3, 0.05)
 INT_LEVELS = (0.6, 2.3, 0.05)
 # the sink's noise is taken at the middle of the long setting's discharge
 SINK_NOISE_LEVEL = 1.4
+# the block runs are independent, so they run side by side; the longest (the
+# channel's two conversions and the pedestal) set the bench's time
+WORKERS = 4
 FAILURE = re.compile(r"^\s*(error|.*simulation\(s\) aborted|.*timestep too small)", re.I | re.M)
 
 
@@ -274,16 +278,31 @@ def header_text(title):
 
 
 def run_deck(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
+    """Run one deck in its own folder below folder; its outputs stay there."""
+    place = os.path.join(folder, name)
+    os.makedirs(place, exist_ok=True)
+    path = os.path.join(place, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", path], cwd=place, capture_output=True, text=True)
     output = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+    with open(os.path.join(place, f"{name}.log"), "w") as handle:
         handle.write(output)
     if result.returncode != 0 or FAILURE.search(output):
-        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {name}.log")
+        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {name}/{name}.log")
     return output
+
+
+def run_decks(folder, decks):
+    """Run independent decks side by side, one ngspice thread and one folder each.
+
+    At most WORKERS run at once, and never more than the cores this process may use.
+    Returns each deck's printed output by name; the first failure is raised.
+    """
+    workers = max(1, min(WORKERS, len(os.sched_getaffinity(0)), len(decks)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run_deck, folder, name, text) for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def printed(output, name):
@@ -378,12 +397,31 @@ def characterise(folder):
     analog = os.path.join(ROOT, "cells", "leoslope_analog.spice")
     figures = {}
 
+    # every deck at once: the block runs, the noise runs and the channel's conversions
+    frontend = open(os.path.join(ROOT, "benches", "frontend_noise.sp")).read()
+    noise_title, noise_body = frontend.split("\n", 1)
+    text = load_decks().edge_timed("model check: channel conversions at zero and 100 nA, edge-timed",
+                                   [0, 100e-9], ["0na", "100na"], "coarse")
+    text = text.replace(".include ../cells/leoslope_analog.spice", f".include {analog}")
+    text = text.replace("$ROOT", ROOT)
+    conversion_title, conversion_body = text.split("\n", 1)
+    outputs = run_decks(folder, {
+        "conversion": header_text(conversion_title) + conversion_body,
+        "pedestal": pedestal_deck(header_text("model block run: reset pedestal and discharge"), analog, vddd),
+        "copy": copy_deck(header_text("model block run: copy against current and INT")),
+        "steer": steering_deck(header_text("model block run: copy steered into INT at VRST"), vddd),
+        "int": int_deck(header_text("model block run: current out of INT, sink off and on"), vdd),
+        "frontend_noise": header_text(noise_title) + noise_body,
+        "sink_noise": header_text("model block run: sink current noise into INT") + BIAS
+        + SINK_NOISE.format(level=SINK_NOISE_LEVEL),
+        "comparator_noise": header_text("model block run: comparator input noise") + BIAS + COMPARATOR_NOISE,
+    })
+
     # copy against current and INT
-    run_deck(folder, "copy", copy_deck(header_text("model block run: copy against current and INT")))
     copies = []
     levels = None
     for index in range(len(COPY_CURRENTS)):
-        swept, copy = sweep(folder, f"copy_{index}.txt")
+        swept, copy = sweep(os.path.join(folder, "copy"), f"copy_{index}.txt")
         if levels is not None and not numpy.allclose(swept, levels):
             raise BenchError("the copy sweeps do not share their INT levels")
         levels = swept
@@ -407,9 +445,8 @@ def characterise(folder):
     figures["copy_fit_error_pct"] = 100 * worst
 
     # INT's conductance and the sink
-    run_deck(folder, "int", int_deck(header_text("model block run: current out of INT, sink off and on"), vdd))
-    int_levels, off = sweep(folder, "int_off.txt")
-    on_levels, on = sweep(folder, "int_on.txt")
+    int_levels, off = sweep(os.path.join(folder, "int"), "int_off.txt")
+    on_levels, on = sweep(os.path.join(folder, "int"), "int_on.txt")
     if not (numpy.allclose(int_levels, grid(INT_LEVELS)) and numpy.allclose(on_levels, int_levels)):
         raise BenchError("the INT sweeps' levels are not the ones asked for")
     # vint supplies what leaves INT, so the source's current is negative
@@ -419,47 +456,32 @@ def characterise(folder):
     sink, sink_drop = fit_line(int_levels, -(on - off), VTH)
 
     # charge shared at the switch-over into INT
-    run_deck(folder, "steer", steering_deck(header_text("model block run: copy steered into INT at VRST"), vddd))
     steering = []
     for label, current in STEER_CURRENTS.items():
         copy = float(model.copy_current(fitted, current, model.VRST))
-        charge, dum = steer_run(os.path.join(folder, f"steer_{label}.txt"), vdd, copy)
+        charge, dum = steer_run(os.path.join(folder, "steer", f"steer_{label}.txt"), vdd, copy)
         figures[f"steer_charge_{label}_fc"] = 1e15 * charge
         steering.append((current, charge, dum))
     partial.update(steering_terms(steering))
 
     # pedestal, capacitance, sink turn-on and comparator delay
-    run_deck(folder, "pedestal", pedestal_deck(header_text("model block run: reset pedestal and discharge"), analog, vddd))
-    transient = pedestal_figures(folder, vdd, vddd, partial)
+    transient = pedestal_figures(os.path.join(folder, "pedestal"), vdd, vddd, partial)
     parameters = model.Parameters.from_mapping({**partial, **{name: transient[name] for name in (
         "capacitance", "pedestal", "sink_delay", "comparator_delay")}})
     parameters.save(os.path.join(folder, "model.json"))
 
     # noise: the copy over the window, the sink over the discharge, the comparator's input
-    frontend = open(os.path.join(ROOT, "benches", "frontend_noise.sp")).read()
-    title, body = frontend.split("\n", 1)
-    run_deck(folder, "frontend_noise", header_text(title) + body)
-    frequencies, columns = noise.read_densities(os.path.join(folder, "noise.txt"))
+    frequencies, columns = noise.read_densities(os.path.join(folder, "frontend_noise", "noise.txt"))
     copy_variance = noise.window_variance(frequencies, columns[noise.TOTAL] ** 2, model.window(True))
-    run_deck(folder, "sink_noise", header_text("model block run: sink current noise into INT") + BIAS
-             + SINK_NOISE.format(level=SINK_NOISE_LEVEL))
-    sink_frequencies, sink_density = sweep(folder, "sink_noise.txt")
+    sink_frequencies, sink_density = sweep(os.path.join(folder, "sink_noise"), "sink_noise.txt")
     discharge = float(model.edge_time(parameters, numpy.array([100e-9]), True)[0])
     sink_variance = noise.window_variance(sink_frequencies, sink_density ** 2, discharge)
-    output = run_deck(folder, "comparator_noise", header_text("model block run: comparator input noise") + BIAS
-                      + COMPARATOR_NOISE)
+    output = outputs["comparator_noise"]
     comparator_rms = printed(output, "onoise_total") / printed(output, "gain")
     total, shares = model.conversion_noise(parameters, copy_variance, sink_variance, comparator_rms, discharge)
 
     # one transistor conversion at zero and one at 100 nA, short setting, edge-timed
-    decks = load_decks()
-    text = decks.edge_timed("model check: channel conversions at zero and 100 nA, edge-timed",
-                            [0, 100e-9], ["0na", "100na"])
-    text = text.replace(".include ../cells/leoslope_analog.spice", f".include {analog}")
-    text = text.replace("$ROOT", ROOT)
-    title, body = text.split("\n", 1)
-    run_deck(folder, "conversion", header_text(title) + body)
-    runs = timing.load_runs(folder, ("0na", "100na"))
+    runs = timing.load_runs(os.path.join(folder, "conversion"), ("0na", "100na"))
     agreement = {}
     for label, current in (("0na", 0.0), ("100na", 100e-9)):
         edges = runs[label][1]

@@ -18,8 +18,18 @@ from leoslope.timing import SWEEP_NANOAMPS  # noqa: E402
 START_EDGE = 2
 FIRST_EDGE = 125e-9
 # the clock's edges bound the step while it runs, so this longer limit only
-# shortens the hold with CLK stopped
-HOLD_STEP = 1e-6
+# shortens the hold with CLK stopped; between conversions the channel only
+# settles, with the electrode's time constant of 1 ms
+HOLD_STEP = 10e-6
+# step limit of an edge-timed run: the conversion bench's comparator terms are
+# read to 0.05% of a 320 ns difference, so it keeps 10 ns; the mismatch, 1 nA and
+# model runs read differences of at least 32 ns to 0.5% or more, and a 50 ns
+# limit moved a 1 nA conversion's reading by 0.0001 nA
+EDGE_STEP = {"fine": 10e-9, "coarse": 50e-9}
+# a run ends this long after the discharge's ideal end; the zero discharge
+# lasts 3.2 to 3.8 us over the corners, so the comparator's edge falls at least
+# 2 us before the run's end
+AFTER_DISCHARGE = 6e-6
 # eight of the electrode's time constants, (2 kohm + 8 kohm) x 100 nF
 HOLD = 8e-3
 # one count in nA: 1 uA over the integrate clocks
@@ -52,14 +62,17 @@ isens el sol {sensor}
 xdut we re iref vth vrst rst inten dis cmp vdda vddd 0 leoslope_analog
 
 * d_cosim holds its outputs low until the first clock, which leaves the reset
-* switch open and int floating; the operating point starts int at its reset level
-.ic v(xdut.int)=0.75
+* switch open and int floating; the operating point starts int at its reset level.
+* The channel has been powered for long: the detector is released, the delay has
+* run out and the bypass is open. Those latches are held in that state while the
+* operating point is found and let go at the start, so a state that did not hold
+* would leave it during the run. Without them the solver's gmin and source steps
+* pass through the latches, and two slow mismatch samples found no operating point.
+{held}
 
-* the electrode starts at its bias, and dum and the sink's drain at the
-* follower's level. Without them the operating point at the slow corner fails,
-* and ngspice's transient fallback leaves the double layer uncharged and the
-* input stage slewing.
-.nodeset v(xdut.ws)=1.0 v(we)=1.0 v(wei)=1.0 v(el)=1.0 v(xdut.dum)=0.64 v(xdut.xsink.drain)=0.64
+* every other net of the channel starts the solver at its operating point at the
+* corners' supplies (benches/channel_nodes.csv); a nodeset only starts the solver
+{nodesets}
 
 * sequencer in d_cosim, outputs through a cell's drive
 .model sequencer d_cosim simulation="$ROOT/build/cosim/leoslope_cosim.so" delay=100p
@@ -103,6 +116,44 @@ let done_flag = done[last] gt 0.6
 """
 
 
+# the latches' nodes and their levels in the powered channel
+HELD = {
+    "v(xdut.int)": "0.75",
+    "v(xdut.por)": "0", "v(xdut.xpor.b)": "{vdd}", "v(xdut.xpor.rdy)": "{vdd}",
+    "v(xdut.xfe.dly)": "{vdd}", "v(xdut.xfe.bypb)": "0", "v(xdut.xfe.byp)": "{vdd}",
+    "v(xdut.xfe.slp)": "0", "v(xdut.xfe.sh)": "{vdd}", "v(xdut.xfe.shb)": "0",
+}
+NODES = os.path.join(ROOT, "benches", "channel_nodes.csv")
+
+
+def held_lines():
+    items = [f"{node}={value}" for node, value in HELD.items()]
+    return "\n".join(".ic " + " ".join(items[index:index + 5]) for index in range(0, len(items), 5))
+
+
+def nodeset_lines():
+    """One nodeset a net, exact at the corners' supplies (3.0, 3.3 and 3.6 V) and a parabola between."""
+    rows = []
+    with open(NODES) as handle:
+        for line in handle:
+            if line.startswith("#") or line.startswith("node,"):
+                continue
+            name, slow, typ, fast = line.strip().split(",")
+            rows.append((name, float(slow), float(typ), float(fast)))
+    if not rows:
+        raise ValueError(f"{NODES} holds no node")
+    items = []
+    for name, slow, typ, fast in rows:
+        linear, square = round((fast - slow) / 2, 6), round((fast + slow) / 2 - typ, 6)
+        value = f"{round(typ, 6):g}"
+        value += f"{linear:+g}*nsx" if linear else ""
+        value += f"{square:+g}*nsx*nsx" if square else ""
+        items.append(f"v({name})={{{value}}}")
+    lines = [".param nsx={(vdd-3.3)/0.3}"]
+    lines += [".nodeset " + " ".join(items[index:index + 4]) for index in range(0, len(items), 4)]
+    return "\n".join(lines)
+
+
 def edge(index):
     return FIRST_EDGE + index * PERIOD
 
@@ -138,6 +189,8 @@ def fixture(sensor, long=False, zero_edges=(), start_edges=(START_EDGE,), clock_
         clock_windows = [(0, START_EDGE + conversion_clocks(long))]
     zero = pulse_at("vzero", "zero", zero_edges) if zero_edges else "vzero zero 0 0"
     return FIXTURE.format(
+        held=held_lines(),
+        nodesets=nodeset_lines(),
         sensor=sensor,
         clock=clock_source(clock_windows),
         long="{vddd}" if long else "0",
@@ -150,15 +203,16 @@ def header(title):
     return f"{title}\n* written by tools/decks.py\n\n"
 
 
-def edge_timed(title, currents, labels):
+def edge_timed(title, currents, labels, step="fine"):
     """One conversion a current, each from its own operating point, waveforms for leoslope.timing."""
     text = header(title) + ".param sensor=0\n" + fixture("{sensor}")
     text += "\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
     text += "save v(xdut.intenh) v(xdut.dish) v(cmp) v(xdut.int)\n"
     for current, label in zip(currents, labels):
-        stop = edge(START_EDGE + 1 + RESET_CLOCKS + SHORT_CLOCKS) + current / 1e-6 * SHORT_CLOCKS * PERIOD + 8e-6
+        stop = (edge(START_EDGE + 1 + RESET_CLOCKS + SHORT_CLOCKS) + current / 1e-6 * SHORT_CLOCKS * PERIOD
+                + AFTER_DISCHARGE)
         text += f"alterparam sensor={current:g}\nreset\n"
-        text += f"tran 2n {stop:.6g} 0 10n\n"
+        text += f"tran 2n {stop:.6g} 0 {EDGE_STEP[step]:g}\n"
         text += f"wrdata edges_{label}.txt v(xdut.intenh) v(xdut.dish) v(cmp) v(xdut.int)\n"
         text += "destroy all\n"
     text += ".endc\n.end\n"
@@ -262,9 +316,9 @@ def main():
         "conversion": edge_timed("leoslope conversion at zero, 10, 100 and 750 nA, edge-timed",
                                  [0, 10e-9, 100e-9, 750e-9], ["0na", "10na", "100na", "750na"]),
         "gain_mismatch": edge_timed("leoslope gain at 10 nA, one mismatch sample",
-                                    [0, 10e-9], ["0na", "10na"]),
+                                    [0, 10e-9], ["0na", "10na"], "coarse"),
         "low_current": edge_timed("leoslope 1 nA against zero, edge-timed",
-                                  [0, 1e-9], ["0na", "1na"]),
+                                  [0, 1e-9], ["0na", "1na"], "coarse"),
         "power": power("leoslope analog supply over one conversion at 100 nA"),
         "function": function("leoslope function, short setting, 750 nA", 750e-9, "result_750na_na"),
         "function_long": function("leoslope function, long setting, 100 nA", 100e-9, "result_100na_na",
