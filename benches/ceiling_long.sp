@@ -89,8 +89,8 @@ rrst rst_q rst 2k
 rinten inten_q inten 2k
 rdis dis_q dis 2k
 
-* microcontroller side, 4 MHz with 1 ns edges
-vclk0 clk 0 pulse(0 {vddd} 1.245e-07 1n 1n 124n 250n 2371)
+* microcontroller side, 4 MHz
+vclk0 clk 0 pulse(0 {vddd/2+1m} 6.25e-08 6.25e-08 6.25e-08 1.25e-07 2.5e-07 2371)
 vrst_n rst_n 0 pwl(0 0 300n 0 301n {vddd})
 vlong long 0 {vddd}
 vzero zero 0 0

@@ -339,6 +339,18 @@ Changes in this run, each measured alone at typical before CI:
      - every slow sample gives a value, samples 4 and 10 included: error_1na
        from −0.0084 to +0.0081 nA, residue from 17.99 to 25.50 nA; the other
        eight samples within 0.0008 nA and 0.02 nA of CI's run of commit 9dc4fd8
+   * - CLK ramps for 62.5 ns to 1 mV past the bridge's threshold, with its
+       corner on each rising edge, stays there for half a period and falls back
+       over 62.5 ns, in place of 1 ns edges; the sequencer sees the same rising
+       edges, and its falling edges a few nanoseconds late
+     - low_current's two conversions at typical (sample 8, rerun with
+       ``ngspice -b``): 4290 time points for the 1 nA conversion against 6704
+       and 77 CPU s against about 100 s; ``signoff sim signoff/leoslope.toml
+       function_long --corner typ``: 5 min 20 s against 10 min 24 s in CI's
+       run of commit cbad4a6
+     - the same error at 1 nA (−0.0035 nA) and discharge times within 0.1 ns;
+       function at typical read 750 nA with WE's error at the signal's start
+       −0.0144 nA against −0.0149 nA, function_long 99.6094 nA as before
    * - function, function_long and range step at most 10 us instead of 1 us
        while CLK is held between the zero and the signal conversion
      - ``signoff sim signoff/leoslope.toml range --corner typ``: 351 CPU s for

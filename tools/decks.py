@@ -89,7 +89,7 @@ rrst rst_q rst 2k
 rinten inten_q inten 2k
 rdis dis_q dis 2k
 
-* microcontroller side, 4 MHz with 1 ns edges
+* microcontroller side, 4 MHz
 {clock}
 vrst_n rst_n 0 pwl(0 0 300n 0 301n {{vddd}})
 vlong long 0 {long}
@@ -159,13 +159,21 @@ def edge(index):
 
 
 def clock_source(windows):
-    """Pulse trains in series, one a window of (first edge, clocks); CLK rests low between them."""
+    """Pulse trains in series, one a window of (first edge, clocks); CLK rests low between them.
+
+    CLK only takes its edges' times to the sequencer's bridge. Each rising edge
+    is the corner at the top of a 62.5 ns ramp that ends 1 mV past the bridge's
+    threshold, so the edge falls on a time point, and the corners lie far enough
+    apart that the solver's step is not cut to picoseconds after each one.
+    """
     lines = []
     for number, (first, clocks) in enumerate(windows):
         top = "clk" if number == 0 else f"clk{number}"
         bottom = "0" if number == len(windows) - 1 else f"clk{number + 1}"
-        delay = edge(first) - 0.5e-9
-        lines.append(f"vclk{number} {top} {bottom} pulse(0 {{vddd}} {delay:.6g} 1n 1n 124n 250n {clocks})")
+        ramp = PERIOD / 4
+        delay = edge(first) - ramp
+        lines.append(f"vclk{number} {top} {bottom} pulse(0 {{vddd/2+1m}} {delay:.10g} {ramp:.6g} {ramp:.6g} "
+                     f"{PERIOD / 2:.6g} {PERIOD:.6g} {clocks})")
     return "\n".join(lines)
 
 
