@@ -6,7 +6,9 @@ python3 tools/run_times.py build/signoff/leoslope [...]
 Every run folder holds the deck or command line, written before the run starts, and the files
 that the run and its post script leave. A folder's time is the span from the
 oldest to the newest of them, and a bench's time the sum over its corners and
-samples; each run is one ngspice thread, so the sum is its CPU time.
+samples; each run is one ngspice thread, so the sum is its CPU time. The model
+bench runs its decks side by side, each in a folder below its run folder, so
+its time is the sum of those folders' spans.
 """
 import os
 import sys
@@ -16,12 +18,21 @@ class TimesError(ValueError):
     pass
 
 
-def folder_span(folder):
+def file_span(folder):
     times = [os.path.getmtime(os.path.join(folder, name)) for name in os.listdir(folder)
              if os.path.isfile(os.path.join(folder, name))]
     if len(times) < 2:
         raise TimesError(f"{folder}: no run in it")
     return max(times) - min(times)
+
+
+def folder_span(folder):
+    """A run's CPU seconds; a command that runs its decks side by side, each in a folder of its own, adds them up."""
+    decks = [os.path.join(folder, name) for name in sorted(os.listdir(folder))
+             if os.path.isdir(os.path.join(folder, name))]
+    if decks:
+        return sum(file_span(deck) for deck in decks)
+    return file_span(folder)
 
 
 def run_folders(bench):
