@@ -276,22 +276,19 @@ Electrical characteristics
 Every row below was run at three corners: typical (tt, 3.3 V, 27 C, VDDD
 1.2 V), slow (ss, 3.0 V, 0 C, wcs passives, VDDD 1.08 V) and fast (ff, 3.6 V,
 70 C, bcs passives, VDDD 1.32 V). The least, typical and greatest values are over
-those corners from CI's signoff run of commit 9dc4fd8 (``.ci/run`` in a clean
+those corners from CI's signoff run of commit 9ab04cc (``.ci/run`` in a clean
 clone), with the drawn core (leo_frontend, leo_mirror, leo_sink) as extracted
 from its layout and the other blocks as schematics with junction areas and
 estimated wire loads. The model's rows come from the numpy model of
 leoslope/model.py with its parameters taken from block runs of the extracted
 core at each corner.
 
-The channel's configuration ended ``SIGNOFF FAIL`` in that run. Two of the 30
-low_current runs at slow (mismatch samples 4 and 10) gave no value, because no
-falling CMP edge was found after the discharge started, so the 1 nA row and the
-zero-input residue are given over the other 28 runs. signoff rejected the deck
-of the detector's own bench (poweron) because it did not yet take the corner's
-supply, so the detector's rows and its planted fault (poweron_well) were not
-judged. The OTA's input noise density at 1 kHz is not met and stands in the
-pending list. Every other row is met. The detector's bench has since been given
-the corner's supply, and no full CI run of that commit was made.
+The channel's configuration ended ``SIGNOFF OPEN`` in that run, so it is not
+signed off. The OTA's input noise density at 1 kHz is not met and stands in the
+pending list, together with the note on signoff's row label. Every other row is
+met, the detector's own rows included, and every planted fault was caught. All
+30 low_current runs gave a value, so the 1 nA row and the zero-input residue
+cover every mismatch sample at every corner.
 
 The column "schematic" is older than the others and was not rerun for the
 present front end. It gives the least and greatest of the same row with the
@@ -399,13 +396,11 @@ Input stage, extracted core:
    tools/figures.py, as ``make figures`` does). The small step near 12 and
    11 ms is the bypass opening.
 
-Power-on detector (leo_poweron, a schematic). The bypass and double-layer rows
-come from the start-up bench of the same CI run of commit 9dc4fd8, on the
-extracted front end. That run did not simulate the detector's own bench
-(poweron, a 15 V/s ramp up to 3.6 V and down to 1.5 V), so the thresholds and
-the supply current come from that bench as it now stands, holding the corner's
-supply between the ramps, run on its own with ``signoff sim`` at each corner
-(Recorded runs, Start-up for every supply ramp).
+Power-on detector (leo_poweron, a schematic). The thresholds and the supply
+current come from the detector's own bench (poweron, a 15 V/s ramp up to 3.6 V
+and down to 1.5 V with a hold at the corner's supply between the ramps), and
+the bypass and double-layer rows from the start-up bench on the extracted front
+end, both from CI's run of commit 9ab04cc.
 
 .. list-table::
    :header-rows: 1
@@ -469,22 +464,22 @@ as much in all.
      - Limit
      - Noise, one conversion
    * - gain error at 10 nA, short setting, zero subtracted, no mismatch, magnitude
-     - 0.0051%
-     - 0.0101%
-     - 0.0220%
+     - 0.0055%
+     - 0.0055%
+     - 0.0168%
      - 0.0206 to 0.0256% (typ, fast)
      - at most 1%
      - 0.20 to 0.22 nA rms (short)
    * - gain error at 100 nA
      - 0.0011%
      - 0.0011%
-     - 0.0072%
+     - 0.0069%
      - 0.0144 to 0.0187% (typ, fast)
      - at most 1%
      - 0.20 to 0.22 nA rms (short)
    * - gain error at 750 nA
-     - 0.0028%
-     - 0.0132%
+     - 0.0029%
+     - 0.0134%
      - 0.0134%
      - 0.0225 to 0.0302% (typ, fast)
      - at most 1%
@@ -496,11 +491,10 @@ as much in all.
      - 0.43%
      - at most 1.5%
      - 0.20 to 0.22 nA rms (short)
-   * - 1 nA conversion less a zero-input one, 10 mismatch seeds a corner, over
-       the 28 runs that gave a value (none from samples 4 and 10 at slow)
-     - −0.0088 nA
-     - −0.0082 to +0.0088 nA
-     - +0.0088 nA
+   * - 1 nA conversion less a zero-input one, 10 mismatch seeds a corner
+     - −0.0104 nA
+     - −0.0104 to +0.0064 nA
+     - +0.0097 nA
      - −0.0002 to +0.0004 nA (nominal seed, typ and fast)
      - −0.5 to +0.5 nA
      - 0.20 to 0.22 nA rms (short)
@@ -546,9 +540,9 @@ Model, with its parameters from block runs of the same netlists at each corner:
      - Schematic
      - Limit
    * - model against transistors on the discharge-to-integrate time ratio at 100 nA, short setting, magnitude
-     - 0.00766%
-     - 0.0118%
-     - 0.0387%
+     - 0.00653%
+     - 0.0131%
+     - 0.0402%
      - 0.173 to 0.205% (typ, fast)
      - at most 0.5%
    * - integral nonlinearity over 0 to 100 nA, long setting, end-point fit, in percent of 100 nA
@@ -613,21 +607,21 @@ Rows of the design's own, extracted core:
      - 0.018 to 0.028%
      - at most 0.1%
    * - comparator term of the gain error at 10 nA, magnitude
-     - 0.0011%
-     - 0.0040%
-     - 0.0040%
+     - 0.00051%
+     - 0.00051%
+     - 0.0019%
      - 0.0024 to 0.0051% (typ, fast)
      - at most 0.05%
    * - comparator term at 100 nA
-     - 0.00028%
-     - 0.00039%
-     - 0.00044%
+     - 0.00020%
+     - 0.00025%
+     - 0.00025%
      - 0.00039 to 0.00060% (typ, fast)
      - at most 0.05%
    * - comparator term at 750 nA
      - 0.000027%
-     - 0.000027%
-     - 0.000033%
+     - 0.000046%
+     - 0.000046%
      - 0.000050 to 0.000072% (typ, fast)
      - at most 0.05%
    * - dummy-node follower phase margin, zero input
@@ -660,10 +654,9 @@ Rows of the design's own, extracted core:
      - 0.044 nS
      - not run
      - at most 0.2 nS
-   * - zero-input residue, 10 mismatch seeds a corner, over the 28 runs that
-       gave a value (none from samples 4 and 10 at slow)
-     - 18.0 nA
-     - 18.0 to 25.3 nA
+   * - zero-input residue, 10 mismatch seeds a corner
+     - 17.9 nA
+     - 17.9 to 25.3 nA
      - 25.5 nA
      - 21.2 to 21.3 nA (nominal seed, typ and fast)
      - at least 0 nA
@@ -686,9 +679,9 @@ Rows of the design's own, extracted core:
      - not run
      - −66 to −34 nA
    * - electrode current less Is at the signal conversion's start, after 8 ms with CLK held
-     - −0.205 nA
+     - −0.204 nA
      - −0.014 nA
-     - +0.118 nA
+     - +0.120 nA
      - 1.00 to 1.03 nA (typ, fast)
      - −5 to +5 nA
    * - long count at 100 nA, mean plus three sigma over 30 seeds, typical corner

@@ -428,9 +428,15 @@ part in it, who worked each case on the landed netlists at typ.
        longest bench (range) starts first; the time is recorded bench by bench
        before and after (Recorded runs, Simulation time)
      - CI's wall and CPU time recorded in Recorded runs, with the table of
-       tools/run_times.py. Open: with the loop for every electrode and the
-       detector, CI took 52 to 60 minutes and 241 to 284 minutes of CPU time on
-       8 cores (Recorded runs, CI time of the start-up for every supply ramp).
+       tools/run_times.py. With the loop for every electrode and the detector,
+       CI took 52 to 60 minutes and 241 to 284 minutes of CPU time on 8 cores
+       (Recorded runs, CI time of the start-up for every supply ramp). The
+       edge-timed mismatch runs now step at 50 ns, the whole-channel runs start
+       from the powered channel's operating point, CLK's waveform has a corner
+       on each edge instead of 1 ns ramps, and the model's decks run side by
+       side. CI's run of commit 9ab04cc took 26 min 26 s and 160 min 23 s of
+       CPU time (Recorded runs, CI time: step limits, side-by-side model runs
+       and two attempts).
    * - 32
      - The model's agreement grew from 0.108% to 0.27% (0.44% on the zero
        conversion) with the quiet front end, so a term was missing from the

@@ -389,8 +389,8 @@ Detector's hold took the operating point through a closed bypass
    the same way as the detector released. Estimates in other places (the
    delay's nodes, XF and XR, pg relative to the supply) each mended some samples
    of a ten-sample sweep and lost others. The estimates were taken back out, so
-   the cell is that of commit 9dc4fd8, and the two slow samples stay a listed
-   miss: the gmin path of the whole channel with mismatch is not yet robust.
+   the cell is that of commit 9dc4fd8. The benches mend it instead (Channel's
+   operating point depended on the solver's path).
 
 Slope hold's tail doubled the delay
    The first slope hold subtracted four times the ramp current of a 1.8 pF

@@ -339,6 +339,11 @@ Changes in this run, each measured alone at typical before CI:
      - every slow sample gives a value, samples 4 and 10 included: error_1na
        from −0.0084 to +0.0081 nA, residue from 17.99 to 25.50 nA; the other
        eight samples within 0.0008 nA and 0.02 nA of CI's run of commit 9dc4fd8
+   * - function, function_long and range step at most 10 us instead of 1 us
+       while CLK is held between the zero and the signal conversion
+     - ``signoff sim signoff/leoslope.toml range --corner typ``: 351 CPU s for
+       its three conversions against 476 s in CI's run of commit 9dc4fd8
+     - OVR and UDR set, the −50 nA conversion read −46.875 nA, as before
    * - CLK ramps for 62.5 ns to 1 mV past the bridge's threshold, with its
        corner on each rising edge, stays there for half a period and falls back
        over 62.5 ns, in place of 1 ns edges; the sequencer sees the same rising
@@ -351,11 +356,143 @@ Changes in this run, each measured alone at typical before CI:
      - the same error at 1 nA (−0.0035 nA) and discharge times within 0.1 ns;
        function at typical read 750 nA with WE's error at the signal's start
        −0.0144 nA against −0.0149 nA, function_long 99.6094 nA as before
-   * - function, function_long and range step at most 10 us instead of 1 us
-       while CLK is held between the zero and the signal conversion
-     - ``signoff sim signoff/leoslope.toml range --corner typ``: 351 CPU s for
-       its three conversions against 476 s in CI's run of commit 9dc4fd8
-     - OVR and UDR set, the −50 nA conversion read −46.875 nA, as before
+
+``.ci/run`` on a clean clone with CI=true and an empty HOME, on 8 cores with
+nothing beside it, took 31 min 48 s of wall time and 183 min 32 s of user CPU
+time for commit cbad4a6 (the first four changes of the table, the clock's
+1 ns edges kept), and 26 min 26 s
+and 160 min 23 s for commit 9ab04cc (all five). Both ended green: the three
+drawn blocks' configurations ``SIGNOFF PASS`` and the channel's ``SIGNOFF
+OPEN`` on ota_noise_1khz alone, with its five planted faults caught. In the run
+of commit 9ab04cc the channel's rows took 18.4 minutes, function_long's single
+run (10.7 to 18.4 minutes) ending last, and the planted faults 4.6 minutes more,
+most of it the model bench's three corners with the reset switch's junction
+planted. That leaves about 3.5 minutes of the specification's 30 for the
+strip-code trim's row. On a 2-core machine the CPU time would take about 80
+minutes, an estimate that was not run.
+
+CPU seconds of each bench from its run folders (``python3 tools/run_times.py
+build/signoff/leoslope``). The model bench and its planted fault now run their
+decks side by side, and on a machine that is already busy each deck's span
+counts time spent waiting for a core, so those two figures overstate their CPU
+time; the whole run's user time above is the measured total.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Bench
+     - CPU s, commit 9dc4fd8
+     - CPU s, commit cbad4a6
+     - CPU s, commit 9ab04cc
+   * - model
+     - 1229
+     - 2029
+     - 2052
+   * - low_current
+     - 4687
+     - 2152
+     - 1826
+   * - gain_mismatch
+     - 3864
+     - 2212
+     - 1627
+   * - fault reset_bulk
+     - 1912
+     - 1016
+     - 978
+   * - range
+     - 1692
+     - 1028
+     - 859
+   * - startup
+     - 664
+     - 600
+     - 600
+   * - loop_ac
+     - 606
+     - 551
+     - 555
+   * - conversion
+     - 979
+     - 626
+     - 478
+   * - function_long
+     - 629
+     - 624
+     - 463
+   * - function
+     - 492
+     - 554
+     - 457
+   * - fault bypass_on
+     - 128
+     - 142
+     - 145
+   * - flow
+     - 86
+     - 125
+     - 138
+   * - frontend_noise
+     - 95
+     - 87
+     - 126
+   * - steering
+     - 96
+     - 110
+     - 121
+   * - fault d2_width
+     - 105
+     - 117
+     - 112
+   * - sample
+     - 88
+     - 89
+     - 100
+   * - comparator_delay
+     - 74
+     - 72
+     - 87
+   * - frontend_dc
+     - 73
+     - 64
+     - 63
+   * - integrator_leak
+     - 38
+     - 37
+     - 50
+   * - power
+     - 66
+     - 47
+     - 39
+   * - fault poweron_well
+     - 1
+     - 31
+     - 25
+   * - follower_ac
+     - 18
+     - 16
+     - 21
+   * - levelup
+     - 17
+     - 15
+     - 20
+   * - poweron
+     - not run
+     - 16
+     - 19
+   * - logic
+     - 5
+     - 11
+     - 11
+   * - sink_settle
+     - 8
+     - 9
+     - 8
+   * - fault zero_long_pin
+     - 5
+     - 6
+     - 5
 
 Two attempts that were not adopted:
 
@@ -666,7 +803,7 @@ The model's agreement was 0.284% at fast with the new front end before the
 steering term, and 0.012% at typical with it.
 
 Start-up for every supply ramp
------------------------------
+------------------------------
 
 The power-on delay now counts from the moment VDDA is usable (Design review,
 cases 29, 35 and 37). A level detector (leo_poweron) holds the delay reset while

@@ -59,21 +59,15 @@ upper threshold and stopped rising before the first zero.
 
 ## Results
 
-All figures are from one `.ci/run` in a clean clone of commit 9dc4fd8, at the
+All figures are from one `.ci/run` in a clean clone of commit 9ab04cc, at the
 typical, slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C) corners, with fixed
 mismatch seeds where a row has samples. The worst value is given with where it
 occurred. The three drawn blocks' configurations ended `SIGNOFF PASS`, and the
-channel's ended `SIGNOFF FAIL`, so it is not signed off. Two of the 30
-low_current runs at slow (mismatch samples 4 and 10) gave no value, so the 1 nA
-row and the zero-input residue lack those samples. signoff rejected the deck of
-the detector's bench, which did not yet take the corner's supply, so the three
-detector rows and the planted fault poweron_well were not judged. The OTA's
-input noise density failed and stands in the pending list. The run took
-60 min 27 s of wall time and 283 min 50 s of user CPU time on 8 cores. Since
-then the detector's bench holds the corner's supply, and single runs of it gave
-the thresholds in doc/datasheet.rst at every corner and caught its planted
-fault at typ; a full CI run of the present commit was not made (doc/records.rst,
-Start-up for every supply ramp).
+channel's ended `SIGNOFF OPEN`, so it is not signed off. The only open row is
+the OTA's input noise density, which stands in the pending list beside the
+note on signoff's row label. Every other row is met, all 30 low_current runs
+gave a value, and the detector's rows were judged at every corner. The run took
+26 min 26 s of wall time and 160 min 23 s of user CPU time on 8 cores.
 doc/datasheet.rst gives each row's least, typical and greatest value and, for
 the rows that the drawn core could move then, the same row on the drawn blocks'
 schematics from `make schematic` of commit 8f1f261, which was not rerun for the
@@ -95,15 +89,15 @@ Rows of the specification, from `signoff run signoff/leoslope.toml`:
 | loop phase margin at 1 nA | at least 45 deg | 77.1 deg | fast |
 | loop phase margin at 750 nA | at least 45 deg | 85.0 deg | fast |
 | start-up, bias within 1 mV, VDDD up and held at zero | at most 20 ms | 9.2 ms | slow |
-| gain error at 10 nA | at most 1% | 0.022% | slow |
-| gain error at 100 nA | at most 1% | 0.0072% | slow |
-| gain error at 750 nA | at most 1% | 0.013% | slow |
+| gain error at 10 nA | at most 1% | 0.017% | slow |
+| gain error at 100 nA | at most 1% | 0.0069% | slow |
+| gain error at 750 nA | at most 1% | 0.013% | typ |
 | gain sigma at 10 nA, 30 seeds | at most 1.5% | 0.47% | typ |
-| error at 1 nA, 10 seeds a corner | ±0.5 nA | −0.0088 nA (−0.0088 to +0.0088), 28 of 30 runs | slow |
+| error at 1 nA, 10 seeds a corner | ±0.5 nA | −0.0104 nA (−0.0104 to +0.0097) | typ |
 | power at 3.3 V, VDDA and VDDD | at most 65 uW | 43.1 uW | typ |
 | function, 750 nA short setting | 734 to 766 nA | 750.0 nA (96 counts) | every corner |
 | function, 100 nA long setting | 98 to 102 nA | 99.6 nA (204 counts) | typ |
-| model against transistors, discharge-to-integrate ratio at 100 nA | at most 0.5% | 0.039% | fast (model) |
+| model against transistors, discharge-to-integrate ratio at 100 nA | at most 0.5% | 0.040% | fast (model) |
 | integral nonlinearity, 0 to 100 nA, long setting | at most 0.5% | 0.0036% | slow (model) |
 | noise per conversion at 100 nA, long setting (stretch) | at most 0.2 nA rms | 0.137 nA rms (0.110 to 0.137), met | fast (model, estimate) |
 | failed checks of the sequencer's testbench | 0 | 0 of 1064 | RTL in Icarus |
@@ -129,26 +123,26 @@ Rows of the project's own, from the same run of signoff/leoslope.toml:
 | sink's switches both off, into INT | 0 to 10 ns | 5.07 ns (3.93 to 5.07) | slow |
 | sink's switches both off, out of INT | 0 to 10 ns | 5.35 ns (4.72 to 5.35) | slow |
 | sink current from 0.5 us after the switch, against its settled value | at most 0.1% | 0.024% | slow |
-| comparator term of the gain error at 10 nA | at most 0.05% | 0.0040% | typ |
-| comparator term at 100 nA | at most 0.05% | 0.00044% | fast |
-| comparator term at 750 nA | at most 0.05% | 0.000033% | fast |
+| comparator term of the gain error at 10 nA | at most 0.05% | 0.0019% | slow |
+| comparator term at 100 nA | at most 0.05% | 0.00025% | typ |
+| comparator term at 750 nA | at most 0.05% | 0.000046% | typ |
 | follower phase margin, zero input, sink on DUM | at least 45 deg | 74.5 deg | fast |
 | follower phase margin, full copy on DUM, sink on INT | at least 45 deg | 76.1 deg | fast |
 | comparator edges over five crossings | exactly 5 | 5 | every corner |
 | level shifter skew | at most 2 ns | 1.11 ns | slow |
 | conductance on INT while integrating, 0.8 to 2.3 V | at most 0.2 nS | 0.044 nS | fast |
-| zero-input residue, 10 seeds a corner | at least 0 nA | 18.0 nA (18.0 to 25.5), 28 of 30 runs | typ |
+| zero-input residue, 10 seeds a corner | at least 0 nA | 17.9 nA (17.9 to 25.5) | typ |
 | OVR at 1.2 uA, short | set | set | every corner |
 | UDR at −150 nA, short | set | set | every corner |
 | RESULT at −50 nA, short | −66 to −34 nA | −46.9 nA (−6 counts) | every corner |
-| WE current error at the signal conversion's start | ±5 nA | −0.21 nA (−0.21 to +0.12) | slow |
+| WE current error at the signal conversion's start | ±5 nA | −0.20 nA (−0.20 to +0.12) | slow |
 | long count at 100 nA, mean + 3 sigma of 30 seeds | at most 299 | 272.2 | typ |
 | front end's noise per long conversion at 100 nA | at most 0.3 nA rms | 0.137 nA rms (0.110 to 0.137) | fast (estimate) |
 | OTA's input noise density at 1 kHz | at most 14 nV/√Hz | 31.3 nV/√Hz (30.1 to 31.3), not met, pending | fast (estimate) |
 | double-layer current 20 ms after the supply ramp's end, worst of a 10 us ramp with VDDD up and held at zero and a 100 ms ramp | at most 0.05 nA | 0.041 nA (0.031 to 0.041) | fast |
-| detector's release on a 15 V/s ramp | 2.2 to 2.9 V | not judged, deck rejected | not run |
-| detector's rearm on a 15 V/s ramp down | at least 2.1 V | not judged, deck rejected | not run |
-| operating points at 3.0, 3.3 and 3.6 V that find the detector released | exactly 3 | not judged, deck rejected | not run |
+| detector's release on a 15 V/s ramp | 2.2 to 2.9 V | 2.840 V (2.299 to 2.840) | slow |
+| detector's rearm on a 15 V/s ramp down | at least 2.1 V | 2.139 V (2.139 to 2.690) | fast |
+| operating points at 3.0, 3.3 and 3.6 V that find the detector released | exactly 3 | 3 | every corner |
 | analog power at 3.3 V | at most 45 uW | 43.1 uW | typ |
 | loop phase margin with the WE pin open at 20 pF | at least 45 deg | 63.0 deg (63.0 to 63.6) | slow |
 | loop phase margin at 1 nA, electrode's series resistance 20 kohm | at least 45 deg | 87.0 deg | fast |
@@ -158,7 +152,7 @@ Rows of the project's own, from the same run of signoff/leoslope.toml:
 
 The conversion bench splits each gain error into the crossing of VTH by INT and
 the change of the comparator's delay from the zero conversion. The crossing term
-carries nearly all of it (0.014%, 0.0014% and 0.013% at 10, 100 and 750 nA at
+carries nearly all of it (0.0050%, 0.0013% and 0.013% at 10, 100 and 750 nA at
 typ). It was a flat +0.12% from 3 to 30 nA before the diode reference left the
 loop, because DUM's step at the window's start moved pbias, which set the
 diodes' Id sources and so WE (Design review, case 28).
@@ -186,17 +180,16 @@ long setting) is met at every corner. The OTA's density row (14 nV/√Hz at
 1 kHz) is not, at 30.1 to 31.3 nV/√Hz, and stands in the pending list after four
 recorded designs.
 
-Five of the six planted faults are caught in the same run. d2_width (D2 at a
-tenth of its width, redrawn) moves the electrode bias to 96.8 to 104.2 mV,
-bypass_on (the filter's bypass switch with its gate on its on level, redrawn)
-raises the front end's long-window noise to 0.753 to 0.920 nA, diode_gate_via (a
-gate via missing on the diode-connected devices) fails LVS, reset_bulk (the
-reset switch's pmos with its bulk on VRST) moves the model's nonlinearity to
-20.6 to 34.1%, and zero_long_pin (the zero stored by the LONG pin in place of
-the latched setting) fails 56 checks of the sequencer's testbench. poweron_well
-(the detector's divider with its middle diode's well on VDDA) was not judged,
-because its row, the detector's release, could not run without the fault
-either.
+All six planted faults are caught in the same run. d2_width (D2 at a tenth of
+its width, redrawn) moves the electrode bias to 96.8 to 104.2 mV, bypass_on (the
+filter's bypass switch with its gate on its on level, redrawn) raises the front
+end's long-window noise to 0.753 to 0.920 nA, diode_gate_via (a gate via missing
+on the diode-connected devices) fails LVS, reset_bulk (the reset switch's pmos
+with its bulk on VRST) moves the model's nonlinearity to 20.6 to 34.1%, and
+zero_long_pin (the zero stored by the LONG pin in place of the latched setting)
+fails 56 checks of the sequencer's testbench. poweron_well (the detector's
+divider with its middle diode's well on VDDA) moves the detector's release to
+2.730 to 3.343 V, above the 2.9 V limit at the typical and slow corners.
 
 `make crossings` holds each block's shortest bench to its rows at nine crossings
 of process, supply, temperature and passives, with VDDD at both ends, on the
@@ -303,6 +296,7 @@ Other views:
 | `signoff extract signoff/leo_mirror.toml leo_mirror` | build/extracted/leo_mirror.spice, the extracted netlist (likewise the other two) |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow, in build/flow, with its routing, slack and power figures |
 | `make figures` | the datasheet's plots in doc/figures/, from runs that it makes in build/figures/ |
+| `make nodesets` | benches/channel_nodes.csv, the channel's operating point at the three corners that starts the whole-channel benches' solver, and the decks written from it |
 | `signoff sim signoff/leoslope.toml model --corner typ` | the model's parameters at a corner, in the run folder's model.json, and its figures |
 
 ## Layout of the repository
@@ -313,7 +307,7 @@ Other views:
 | rtl/ | the sequencer, its d_cosim wrapper and a functional model of the kit's clock gate for Icarus and d_cosim |
 | tb/ | the sequencer's self-checking testbench and its reset test, run in Icarus by leoslope/logic.py, and the activity bench whose VCD gives the flow's power figure |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
-| benches/ | ngspice benches; the whole-channel ones are written by `tools/decks.py` |
+| benches/ | ngspice benches; the whole-channel ones are written by `tools/decks.py` from channel_nodes.csv, which `tools/nodesets.py` writes |
 | leoslope/ | the model of one conversion and its block runs, the logic bench's driver, the sequencer's phase lengths, edge timing, the electrode-bias pick and the noise integration |
 | tools/ | gm/ID sweep of the kit's models, bench writer, layout script and its pictures, the flow script, the datasheet's plots |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
