@@ -889,22 +889,24 @@ their own. At typical the analog blocks draw from VDDA, in an operating point
 at 100 nA with the sequencer idle: leo_frontend 8.56 uA (the OTA's 8 uA, its
 follower's 0.3 uA and the diodes' 0.4 uA), leo_integrator 1.18 uA,
 leo_comparator 0.98 uA, leo_bias 0.80 uA, leo_mirror 0.60 uA (MI's standing
-current and its copy, with the sensor current) and IREF's 1 uA. The sequencer's
+current and its copy, with the sensor current) and IREF's 1 uA, from an
+operating point of the channel of commit d37437e that was not rerun with the
+detector and the present delay. The sequencer's
 figure is OpenSTA's power report
 with the activity of four long conversions, each started on the clock after the
 last DONE, which tb/leoslope_activity_tb.sv writes as a VCD in Icarus. read_vcd
 annotates the ports and the clock gates' pins, and the RTL's registers reach the
-netlist through nets of the same name. The sequential cells take 6.8 uW of it
-and the clock tree 3.3 uW.
+netlist through nets of the same name. In ``make flow`` of commit 50d6112 the
+sequential cells took 6.8 uW of it and the clock tree 3.3 uW.
 
 Five of the kit's integrated clock gates (sg13g2_lgcp_1) run the idle registers'
 clocks only on the clocks that load them. The result with its flags and the
 LONG and ZERO settings get one clock a conversion, each setting's zero register
 one clock a stored zero, and the timer's clock stops while the sequencer is
 idle. The phase, its controls and the synchroniser stay on CLK. Without the
-gates the same activity gives 24.5 uW. OpenSTA times each gate's enable as a
-clock-gating check against the gate's CLK pin, with at least 199 ns of setup
-and 0.28 ns of hold slack at either Liberty corner.
+gates the same activity gave 24.5 uW in that run. OpenSTA times each gate's
+enable as a clock-gating check against the gate's CLK pin, and that run found
+at least 199 ns of setup and 0.28 ns of hold slack at either Liberty corner.
 
 Drawn core
 ----------
