@@ -361,7 +361,9 @@ Changes in this run, each measured alone at typical before CI:
 nothing beside it, took 31 min 48 s of wall time and 183 min 32 s of user CPU
 time for commit cbad4a6 (the first four changes of the table, the clock's
 1 ns edges kept), and 26 min 26 s
-and 160 min 23 s for commit 9ab04cc (all five). Both ended green: the three
+and 160 min 23 s for commit 9ab04cc (all five). A second run, of commit
+e59137a, which changed only documents, took 28 min 7 s and 169 min 8 s with the
+same figures. All three ended green: the three
 drawn blocks' configurations ``SIGNOFF PASS`` and the channel's ``SIGNOFF
 OPEN`` on ota_noise_1khz alone, with its five planted faults caught. In the run
 of commit 9ab04cc the channel's rows took 18.4 minutes, function_long's single
