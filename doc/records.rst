@@ -369,9 +369,9 @@ OPEN`` on ota_noise_1khz alone, with its five planted faults caught. In the run
 of commit 9ab04cc the channel's rows took 18.4 minutes, function_long's single
 run (10.7 to 18.4 minutes) ending last, and the planted faults 4.6 minutes more,
 most of it the model bench's three corners with the reset switch's junction
-planted. That leaves about 3.5 minutes of the specification's 30 for the
-strip-code trim's row. On a 2-core machine the CPU time would take about 80
-minutes, an estimate that was not run.
+planted. The two runs leave 2 to 3.5 minutes of the specification's 30 for
+the strip-code trim's row. On a 2-core machine the CPU time would take about
+80 minutes, an estimate that was not run.
 
 CPU seconds of each bench from its run folders (``python3 tools/run_times.py
 build/signoff/leoslope``). The model bench and its planted fault now run their
