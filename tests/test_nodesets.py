@@ -58,9 +58,9 @@ def test_missing_listing_fails(tmp_path):
 
 
 def test_channel_nets_only(tmp_path):
-    rows = nodesets.channel_nodes(write_runs(tmp_path, 0.4), held={"xdut.xfe.dly"})
+    rows = nodesets.channel_nodes(write_runs(tmp_path, 0.4), held={"xdut.int", "xdut.xfe.dly"})
     names = [row[0] for row in rows]
-    # the kit's internal node, the supply, INT's own .ic, a held node and branch currents stay out
+    # the kit's internal node, the supply, the held nodes and branch currents stay out
     assert names == ["xdut.xfe.qd", "we"]
     assert rows[0][1:] == pytest.approx((2.43669, 2.83669, 3.23669))
 

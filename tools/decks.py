@@ -118,16 +118,16 @@ let done_flag = done[last] gt 0.6
 
 # the latches' nodes and their levels in the powered channel
 HELD = {
-    "v(xdut.int)": "0.75",
-    "v(xdut.por)": "0", "v(xdut.xpor.b)": "{vdd}", "v(xdut.xpor.rdy)": "{vdd}",
-    "v(xdut.xfe.dly)": "{vdd}", "v(xdut.xfe.bypb)": "0", "v(xdut.xfe.byp)": "{vdd}",
-    "v(xdut.xfe.slp)": "0", "v(xdut.xfe.sh)": "{vdd}", "v(xdut.xfe.shb)": "0",
+    "xdut.int": "0.75",
+    "xdut.por": "0", "xdut.xpor.b": "{vdd}", "xdut.xpor.rdy": "{vdd}",
+    "xdut.xfe.dly": "{vdd}", "xdut.xfe.bypb": "0", "xdut.xfe.byp": "{vdd}",
+    "xdut.xfe.slp": "0", "xdut.xfe.sh": "{vdd}", "xdut.xfe.shb": "0",
 }
 NODES = os.path.join(ROOT, "benches", "channel_nodes.csv")
 
 
 def held_lines():
-    items = [f"{node}={value}" for node, value in HELD.items()]
+    items = [f"v({node})={value}" for node, value in HELD.items()]
     return "\n".join(".ic " + " ".join(items[index:index + 5]) for index in range(0, len(items), 5))
 
 

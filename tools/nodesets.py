@@ -14,15 +14,12 @@ exact at the three corners' supplies and runs between them as a parabola in VDDA
 """
 import glob
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("slow", "typ", "fast")
 OUTPUT = os.path.join(ROOT, "benches", "channel_nodes.csv")
 ELECTRODE = ("we", "wei", "el")
-# INT starts at its reset level by its own .ic, and the held nodes of decks.HELD are set, not estimated
-LEFT_OUT = {"xdut.int"}
 
 
 class NodesError(ValueError):
@@ -71,7 +68,7 @@ def channel_nodes(run, held=()):
     nets = cell_nets()
     rows = []
     for name in solutions["typ"]:
-        if "#" in name or name in LEFT_OUT or name in held:
+        if "#" in name or name in held:
             continue
         inside = name.startswith("xdut.") and name.split(".")[-1] in nets
         if not (inside or name in ELECTRODE):
@@ -89,7 +86,8 @@ def main(arguments):
     sys.path.insert(0, os.path.join(ROOT, "tools"))
     import decks  # noqa: E402
     try:
-        rows = channel_nodes(run, {re.sub(r"^v\((.*)\)$", r"\1", node) for node in decks.HELD})
+        # the held nodes (INT's reset level and the latches) are set, not estimated
+        rows = channel_nodes(run, set(decks.HELD))
     except (OSError, NodesError) as error:
         print(f"nodesets: {error}", file=sys.stderr)
         return 1
