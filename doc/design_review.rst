@@ -434,9 +434,9 @@ part in it, who worked each case on the landed netlists at typ.
        edge-timed mismatch runs now step at 50 ns, the whole-channel runs start
        from the powered channel's operating point, CLK's waveform has a corner
        on each edge instead of 1 ns ramps, and the model's decks run side by
-       side. CI's run of commit 9ab04cc took 26 min 26 s and 160 min 23 s of
-       CPU time (Recorded runs, CI time: step limits, side-by-side model runs
-       and two attempts).
+       side. CI's runs of the same decks took 26 min 26 s to 30 min 14 s and
+       160 to 188 minutes of CPU time, so it is not yet met with a margin (Recorded
+       runs, CI time: step limits, side-by-side model runs and two attempts).
    * - 32
      - The model's agreement grew from 0.108% to 0.27% (0.44% on the zero
        conversion) with the quiet front end, so a term was missing from the

@@ -363,14 +363,18 @@ time for commit cbad4a6 (the first four changes of the table, the clock's
 1 ns edges kept), and 26 min 26 s
 and 160 min 23 s for commit 9ab04cc (all five). A second run, of commit
 e59137a, which changed only documents, took 28 min 7 s and 169 min 8 s with the
-same figures. All three ended green: the three
+same figures, and a run of commit db880d9, whose decks are the same byte for
+byte, took 30 min 14 s and 187 min 36 s, again with the same figures. The same
+work took 17% more CPU time from one run to the next, so the machine's speed
+varies by that much, and in the slowest run CI was 14 s over the
+specification's 30 minutes and 7.6 minutes over the 3 hours of CPU time that CI
+allows. Case 31 therefore stays open. All four ended green: the three
 drawn blocks' configurations ``SIGNOFF PASS`` and the channel's ``SIGNOFF
 OPEN`` on ota_noise_1khz alone, with its five planted faults caught. In the run
 of commit 9ab04cc the channel's rows took 18.4 minutes, function_long's single
 run (10.7 to 18.4 minutes) ending last, and the planted faults 4.6 minutes more,
 most of it the model bench's three corners with the reset switch's junction
-planted. The two runs leave 2 to 3.5 minutes of the specification's 30 for
-the strip-code trim's row. On a 2-core machine the CPU time would take about
+planted. No time is left for the strip-code trim's row in the slowest run. On a 2-core machine the CPU time would take about
 80 minutes, an estimate that was not run.
 
 CPU seconds of each bench from its run folders (``python3 tools/run_times.py

@@ -67,7 +67,10 @@ channel's ended `SIGNOFF OPEN`, so it is not signed off. The only open row is
 the OTA's input noise density, which stands in the pending list beside the
 note on signoff's row label. Every other row is met, all 30 low_current runs
 gave a value, and the detector's rows were judged at every corner. The run took
-26 min 26 s of wall time and 160 min 23 s of user CPU time on 8 cores.
+26 min 26 s of wall time and 160 min 23 s of user CPU time on 8 cores. Two
+later runs of the same decks took 28 min 7 s and 169 min 8 s, and 30 min 14 s
+and 187 min 36 s, over the specification's 30 minutes and CI's 3 hours of CPU
+time (doc/records.rst).
 doc/datasheet.rst gives each row's least, typical and greatest value and, for
 the rows that the drawn core could move then, the same row on the drawn blocks'
 schematics from `make schematic` of commit 8f1f261, which was not rerun for the
