@@ -253,10 +253,12 @@ Using the channel
 
 The meter must:
 
-* wait 20 ms after VDDA has passed the detector's upper threshold and
-  stopped rising before the first zero or conversion, because the reference
-  filter's bypass opens up to 14 ms after that and the charge of its opening
-  reaches the electrode multiplied by about 2500;
+* for a supply ramp of 100 ms or faster, wait 20 ms after VDDA has passed the
+  detector's upper threshold and stopped rising before the first zero or
+  conversion, because the reference filter's bypass opens up to 14 ms after
+  that and the charge of its opening reaches the electrode multiplied by about
+  2500. A slower ramp (a 1 s ramp fails) lets the bypass open before the ramp
+  ends, so the electrode has not settled 20 ms after it;
 * wait at least 8 ms after any change of the electrode current, and after the
   sample arrives on the strip, before a zero or a conversion, because the
   100 nF double layer settles through the electrode's 2 kohm and the 8 kohm
@@ -450,7 +452,11 @@ mean that many conversions approach. The last column gives the scatter of a
 single conversion at 100 nA over the three corners (see Noise), which in the
 short setting is less than half the 1 nA row's limit. A result that subtracts a
 zero stored from one conversion carries the zero's scatter too, about 1.4 times
-as much in all.
+as much in all. The gain errors are referred to a nominal 1 uA, while the
+benches' IREF source has 10 Gohm to VDDA and so delivers about
+(VDDA − V(IREF))/10 Gohm more, 0.244 nA with IREF at 0.858 V at the start of
+the function bench at typical (commit 04ea22a, extracted core), which makes
+each listed gain error read about 0.024 points low.
 
 .. list-table::
    :header-rows: 1

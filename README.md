@@ -27,11 +27,13 @@ the same capacitor, so its value drops out of the gain.
 The filter is brought to XR at power-up by a bypass switch across the
 pseudo-resistor. A level detector on VDDA (leo_poweron) holds the delay that
 opens it reset until VDDA passes the detector's upper threshold, between 2.3 and
-2.9 V, and a slope hold keeps it reset while VDDA still rises, so the switch
-opens once, 11 to 14 ms after a fast supply ramp and 10 to 13 ms after the end of
-a slow one, and stays open until VDDA falls below the lower threshold. It follows
-no clock and no logic input, so a meter must wait 20 ms after VDDA has passed the
-upper threshold and stopped rising before the first zero.
+2.9 V, and a slope hold keeps it reset while VDDA still rises faster than about
+10 V/s, so the switch opens once, 11 to 14 ms after a fast supply ramp and 10 to
+13 ms after the end of a slow one, and stays open until VDDA falls below the lower
+threshold. It follows no clock and no logic input, so for a supply ramp of 100 ms
+or faster a meter must wait 20 ms after VDDA has passed the upper threshold and
+stopped rising before the first zero. A slower ramp (a 1 s ramp fails) lets the
+bypass open before the ramp ends, so the electrode has not settled 20 ms after it.
 
 ## Block diagram
 
@@ -108,6 +110,12 @@ Rows of the specification, from `signoff run signoff/leoslope.toml`:
 | detailed-route violations | 0 | 0 | stock OpenROAD flow |
 | setup and hold slack, slow Liberty, 5% derate | at least 0 | 198.2 ns and 0.24 ns | stock flow |
 | setup and hold slack, fast Liberty, 5% derate | at least 0 | 199.0 ns and 0.095 ns | stock flow |
+
+The gain errors are referred to a nominal 1 uA, while the benches' IREF source
+has 10 Gohm to VDDA and so delivers about (VDDA − V(IREF))/10 Gohm more, 0.244 nA
+with IREF at 0.858 V at the start of the function bench at typical (commit
+04ea22a, extracted core), which makes each listed gain error read about 0.024
+points low.
 
 The same rows of the extracted front end alone, from `signoff run
 signoff/leo_frontend.toml` (DRC clean, LVS matched): electrode bias 184.2 to
